@@ -1,0 +1,32 @@
+# gayal-quad
+
+CONFIG := signoff/gayal_quad.toml
+CORNER ?= tt
+
+.PHONY: all deps netlists test tx_phases bench signoff clean
+
+all: netlists test
+
+deps:
+	bash scripts/install_deps.sh
+
+# Regenerate the top level and the bench code schedules
+netlists:
+	tclsh scripts/gen_netlists.tcl
+
+test: deps
+	tclsh tests/all.tcl
+
+# Whole circuit at full code, eight phases, one corner
+tx_phases: deps netlists
+	signoff sim $(CONFIG) tx_phases --corner $(CORNER)
+
+# Any bench at one corner: make bench BENCH=lo_startup CORNER=ss_cold
+bench: deps netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: deps netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,16 @@
+tx_phases: whole circuit at full code, eight phases
+.include ../cells/gayal_quad.spice
+.include tx_phases_codes.inc
+.include tx_fixture.inc
+
+.tran 1p 24.2n 0 4p
+.save v(load) i(vvdd) i(vvdda)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+run
+wrdata tx_phases.dat v(load) i(vvdd) i(vvdda)
+.endc
+.end

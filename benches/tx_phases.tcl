@@ -1,0 +1,39 @@
+# tx_phases figures
+source [file join [file dirname [info script]] .. meas meas.tcl]
+source [file join [file dirname [info script]] .. meas tx.tcl]
+
+set folder $::env(SIGNOFF_DIR)
+set vdd $::env(SIGNOFF_VDD)
+set vdda $::env(SIGNOFF_VDDA)
+puts "tx_phases: reading [file join $folder tx_phases.dat]"
+set data [wave::read [file join $folder tx_phases.dat]]
+set schedule [tx::schedule [file join [file dirname [info script]] tx_phases.schedule]]
+set slots [tx::measure $data $schedule $vdd $vdda]
+
+# Per-phase figures
+set targets {}
+set phases {}
+set amplitudes {}
+foreach slot $slots {
+    set degrees [expr {int(round([dict get $slot target])) % 360}]
+    if {$degrees < 0} { incr degrees 360 }
+    set tag [format %03d $degrees]
+    foreach {key name} {dbm pout_dbm phase phase_deg eff_pct eff_pct ptotal_mw ptotal_mw pvdda_mw pvdda_mw} {
+        tx::figure ${name}_$tag [dict get $slot $key]
+    }
+    lappend targets [dict get $slot target]
+    lappend phases [dict get $slot phase]
+    lappend amplitudes [dict get $slot amplitude]
+}
+
+# Worst over the eight phases
+set deviations [phase::deviations $targets $phases]
+foreach slot $slots deviation $deviations {
+    set tag [format %03d [expr {(int(round([dict get $slot target])) + 360) % 360}]]
+    tx::figure phase_dev_$tag $deviation
+}
+tx::figure phases_ok [phase::count_ok $targets $phases $amplitudes]
+tx::figure pout_min_dbm [tcl::mathfunc::min {*}[lmap slot $slots {dict get $slot dbm}]]
+tx::figure eff_min_pct [tcl::mathfunc::min {*}[lmap slot $slots {dict get $slot eff_pct}]]
+tx::figure phase_err_deg [expr {abs([phase::worst $deviations])}]
+tx::figure ptotal_mw [tcl::mathfunc::max {*}[lmap slot $slots {dict get $slot ptotal_mw}]]

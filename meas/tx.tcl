@@ -1,0 +1,60 @@
+# Per-code carrier figures
+
+namespace eval tx {
+    variable carrier 2.44e9
+    variable rload 50.0
+}
+
+# Read a code schedule: one row per code, I Q window_start window_cycles
+proc tx::schedule {path} {
+    if {![file isfile $path]} { error "tx::schedule: no file $path" }
+    set channel [open $path]
+    set rows {}
+    foreach line [split [::read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 4} { error "tx::schedule: bad row '$line' in $path" }
+        foreach value $line {
+            if {![string is double -strict $value]} { error "tx::schedule: bad row '$line' in $path" }
+        }
+        lappend rows $line
+    }
+    close $channel
+    if {![llength $rows]} { error "tx::schedule: $path holds no code" }
+    return $rows
+}
+
+# Measure every code window of a waveform file
+proc tx::measure {data schedule vdd vdda} {
+    variable carrier
+    variable rload
+    set times [wave::time $data]
+    set load [wave::column $data v(load)]
+    set ivdd [wave::column $data i(vvdd)]
+    set ivdda [wave::column $data i(vvdda)]
+
+    set results {}
+    foreach row $schedule {
+        lassign $row i q start cycles
+        set cycles [expr {int($cycles)}]
+        set stop [expr {$start + $cycles / $carrier}]
+        lassign [dft::bin $times $load $carrier $start $cycles] amplitude phase
+
+        # Supplies deliver power, so their source current is negative
+        set pvdd [expr {-$vdd * [dft::mean $times $ivdd $start $stop]}]
+        set pvdda [expr {-$vdda * [dft::mean $times $ivdda $start $stop]}]
+        set pload [rf::power $amplitude $rload]
+        lappend results [dict create i $i q $q amplitude $amplitude phase $phase \
+            target [expr {atan2($q, $i) * 180.0 / acos(-1)}] \
+            dbm [rf::dbm $amplitude $rload] pload_mw [expr {$pload * 1e3}] \
+            pvdd_mw [expr {$pvdd * 1e3}] pvdda_mw [expr {$pvdda * 1e3}] \
+            ptotal_mw [expr {($pvdd + $pvdda) * 1e3}] \
+            eff_pct [rf::efficiency_pct $amplitude $rload $pvdda]]
+    }
+    return $results
+}
+
+# Print one figure as the sign-off reads it
+proc tx::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,74 @@
+# Transmitter figure tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. meas meas.tcl]
+source [file join $here .. meas tx.tcl]
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+proc slots {} {
+    set data [wave::read [file join $::here cases tx_two_codes.dat]]
+    tx::measure $data [tx::schedule [file join $::here cases tx_two_codes.schedule]] 1.2 1.2
+}
+
+# Measure known codes
+test tx-1.1 {amplitude of the first code, not doubled or halved} -body {
+    near [dict get [lindex [slots] 0] amplitude] 0.35 1e-3
+} -result 1
+
+test tx-1.2 {amplitude of the second code} -body {
+    near [dict get [lindex [slots] 1] amplitude] 0.175 1e-3
+} -result 1
+
+test tx-1.3 {phase of the second code is +90, not -90} -body {
+    near [dict get [lindex [slots] 1] phase] 90.0 0.1
+} -result 1
+
+test tx-1.4 {target phase follows atan2(Q, I)} -body {
+    lmap slot [slots] {format %.1f [dict get $slot target]}
+} -result {0.0 90.0}
+
+test tx-1.5 {load power in dBm} -body {
+    near [dict get [lindex [slots] 0] dbm] [expr {10 * log10(0.35 ** 2 / 100 / 1e-3)}] 1e-2
+} -result 1
+
+test tx-1.6 {array efficiency from the VDDA current alone} -body {
+    set slot [lindex [slots] 0]
+    list [near [dict get $slot pvdda_mw] 6.0 1e-6] [near [dict get $slot eff_pct] [expr {100 * 1.225 / 6.0}] 0.05]
+} -result {1 1}
+
+test tx-1.7 {total supply power adds VDD and VDDA} -body {
+    near [dict get [lindex [slots] 1] ptotal_mw] 15.0 1e-6
+} -result 1
+
+# Refuse bad inputs
+test tx-2.1 {missing schedule} -body {
+    tx::schedule [file join $here cases no_such.schedule]
+} -returnCodes error -match glob -result {*no file*}
+
+test tx-2.2 {garbled schedule row} -setup {
+    set path [makeFile "32 0 1e-9\n" bad.schedule]
+} -body {
+    tx::schedule $path
+} -cleanup {
+    removeFile bad.schedule
+} -returnCodes error -match glob -result {*bad row*}
+
+test tx-2.3 {a window past the end of the record fails} -setup {
+    set path [makeFile "32 0 1e-9 40\n" long.schedule]
+} -body {
+    tx::measure [wave::read [file join $here cases tx_two_codes.dat]] [tx::schedule $path] 1.2 1.2
+} -cleanup {
+    removeFile long.schedule
+} -returnCodes error -result * -match glob
+
+test tx-2.4 {a missing supply column fails} -body {
+    set data [wave::read [file join $here cases tx_two_codes.dat]]
+    dict unset data i(vvdd)
+    tx::measure $data [tx::schedule [file join $here cases tx_two_codes.schedule]] 1.2 1.2
+} -returnCodes error -match glob -result *
+
+cleanupTests
