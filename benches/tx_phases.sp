@@ -3,14 +3,14 @@ tx_phases: whole circuit at full code, eight phases
 .include tx_phases_codes.inc
 .include tx_fixture.inc
 
-.tran 1p 24.2n 0 4p
-.save v(load) i(vvdd) i(vvdda)
+.tran 1p 27.1n 0 4p
+.save v(load) i(vvdd) i(vvdda) v(xdut.xarray.xs0.bottom)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 run
-wrdata tx_phases.dat v(load) i(vvdd) i(vvdda)
+wrdata tx_phases.dat v(load) i(vvdd) i(vvdda) v(xdut.xarray.xs0.bottom)
 .endc
 .end

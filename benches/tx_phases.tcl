@@ -37,3 +37,29 @@ tx::figure pout_min_dbm [tcl::mathfunc::min {*}[lmap slot $slots {dict get $slot
 tx::figure eff_min_pct [tcl::mathfunc::min {*}[lmap slot $slots {dict get $slot eff_pct}]]
 tx::figure phase_err_deg [expr {abs([phase::worst $deviations])}]
 tx::figure ptotal_mw [tcl::mathfunc::max {*}[lmap slot $slots {dict get $slot ptotal_mw}]]
+
+# Deepest dip of slice 0, shared by quarters 1 and 2, at the 315 deg full code
+set bottom [wave::column $data v(xdut.xarray.xs0.bottom)]
+set times [wave::time $data]
+set period [expr {1.0 / $tx::carrier}]
+set shared [lsearch -inline -index 0 [lmap row $schedule {list [lrange $row 0 1] {*}[lrange $row 2 3]}] {22 -22}]
+if {$shared eq ""} { error "tx_phases: the schedule has no 315 deg full code" }
+lassign $shared code start cycles
+set stop [expr {$start + $cycles * $period}]
+set level [expr {$vdda / 2.0}]
+set arcs [edges::high_arcs [edges::crossings $times $bottom $level rise] [edges::crossings $times $bottom $level fall] $start $stop]
+set lowest {}
+foreach arc $arcs {
+    lassign $arc rise fall
+    # Only whole two-quarter arcs; a dip that splits the arc leaves none of them
+    if {$fall - $rise < 0.35 * $period || $rise <= $start || $fall >= $stop} continue
+    set margin [expr {0.2 * ($fall - $rise)}]
+    foreach t $times v $bottom {
+        if {$t > $rise + $margin && $t < $fall - $margin && ($lowest eq "" || $v < $lowest)} { set lowest $v }
+    }
+}
+if {$lowest eq ""} {
+    puts "tx_phases: slice 0 has no whole two-quarter arc at 315 deg, so its dip reaches half of VDDA"
+    set lowest $level
+}
+tx::figure dip_mv [expr {($vdda - $lowest) * 1e3}]

@@ -4,7 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set period 409.836e-12
 set edge 50e-12
-set start_cycles 3
+set start_cycles 10
 set settle_cycles 3
 set measure_cycles 4
 
@@ -43,9 +43,10 @@ proc quarters {i q} {
 set out [open [file join $root cells gayal_quad.spice] w]
 puts $out "* gayal-quad top level"
 header $out scripts/gen_netlists.tcl
-puts $out ".subckt gayal_quad CKP CKN EN"
+# Supplies lead the port list, because ngspice puts braces round a node named like a parameter
+# (vdd, vdda) once a subcircuit line runs past about 330 characters.
+puts $out ".subckt gayal_quad VDD VDDA VSS EN CKP CKN OUT"
 puts $out [wrap [names T]]
-puts $out "+ OUT VDD VDDA VSS"
 puts $out ""
 puts $out "* bias and clock input"
 puts $out "xbias EN VDD VSS nb vcm lo_bias"
@@ -69,9 +70,9 @@ foreach p {1 2 3 4} {
 }
 puts $out ""
 puts $out "* array"
-puts $out "xarray"
+puts $out "xarray OUT VDD VDDA VSS"
 puts $out [wrap [concat [names p] [names T]]]
-puts $out "+ OUT VDD VDDA VSS slice_array"
+puts $out "+ slice_array"
 puts $out ".ends gayal_quad"
 close $out
 

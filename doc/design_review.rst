@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan.
+Each finding below is a case worked by hand that broke the plan, with the fix and the run that covers it. No
+limit of the specification was eased. A finding marked *open* has no covering run yet, and its row or part
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ss_hot, full code on an axis, 5 um NMOS switch. Junction plus twice the gate-drain overlap of both
+       devices is 13 to 23 fF per slice, and with codes offset by 16 the array efficiency falls to 27 to 32%.
+     - serious
+     - Drain budget counts junction plus twice the overlap (3 to 4 fF per um of NMOS). Quarter codes are sign
+       and magnitude, so all 32 slices switch together on an axis. Array re-sized (28 to 30 fF unit, NMOS
+       about 5 um).
+     - Rows ``array_efficiency`` and ``output_power`` at every corner. The slice development bench
+       (``benches/dev/slice_check.sp``) prints the VDDA charge per bottom-plate edge and its drain share at
+       the four corners. It is a recorded run, not part of CI.
+   * - 2
+     - ss, NAND4 inputs in the same order in every slice. The end edge of a quarter on the bottom stack
+       position is 6 to 16 ps later, giving 1.3 to 4 deg of phase error at the full codes.
+     - serious
+     - Quarter p drives NAND4 stack position (p + k) mod 4 in slice k.
+     - Row ``phase_error`` at every corner. The run with all slices in one order is open: it needs a second
+       array netlist and a whole-circuit run, and is listed in ``signoff/pending``.
+   * - 3
+     - ss or ff_cold, converter at 48% duty and 92 ps leaves. An 8 to 10 ps gap at each handover lets the
+       NAND4 inputs all be high for 17 to 37 ps, so shared slices dip.
+     - serious
+     - Adjacent pulses overlap by 5 to 15 ps at every leaf and corner, mismatch included.
+     - ``lo_mismatch`` prints ``overlap_min_ps`` and ``overlap_max_ps`` over every leaf and sample.
+       ``tx_phases`` prints ``dip_mv``, the deepest bottom-plate dip of slice 0 (shared between quarters 1
+       and 4) at the 315 deg full code.
+   * - 4
+     - A mismatch sample with late Q-side edges. Pulse centres all move together, so a pulse-centre
+       quadrature figure reads 0 while the output errs by half the skew.
+     - serious
+     - ``lo_mismatch`` builds each selected slice's on-arcs from its own leaf edges at the eight full codes.
+     - Tcl tests ``lo-2.1`` and ``lo-2.2`` (Q-side skew reads half the skew, a pulse-centre measure reads 0,
+       a pure duty error reads 0), and the row ``lo_quadrature_mismatch``.
+   * - 5
+     - ss_cold, where delay sigma is about 1.4 times that at tt. Samples at tt alone miss the worst corner.
+     - serious
+     - 20 samples at each of the four corners.
+     - The row ``lo_quadrature_mismatch`` itself.
+   * - 6
+     - ss_hot, axis against diagonal full code. The switching load per slice differs by 5 to 9 fF and moves
+       its edge by 2 to 4 ps.
+     - serious
+     - Phase budget re-split (array 1.5 deg, LO systematic 0.5 deg, LO mismatch 2.5 deg, margin 0.5 deg).
+     - Rows ``phase_error`` and ``am_pm`` at every corner.
+   * - 7
+     - Any bench without mismatch. A symmetric divider in a noiseless transient may never start, and a
+       free-running divider with no clock gives ordered pulses that a naive start-up figure counts as lock.
+     - serious
+     - Lock means the phase 1 period within 1% of 409.8 ps at a fixed phase to CKP for 16 cycles. Benches
+       without mismatch start the divider from a defined latch state. ``lo_startup`` injects the seeded
+       thermal noise current of a divider load, since it must start from a supply ramp.
+     - Row ``lo_startup`` at every corner, and the Tcl tests ``lock-2.*`` in which a free-running or
+       clock-less record is not lock.
+   * - 8
+     - ``model_agreement`` at code 32, tt. A model that drives the inductor from the array alone misses the pad
+       and top-plate capacitance and reads 0.33 to 0.40 dB high.
+     - serious
+     - AC runs give series and shunt capacitance, and the model carries both with the pad.
+     - Open: the model is not built yet.
+   * - 9
+     - ``evm`` at every corner. A model step of T/64 rounded to femtoseconds puts the carrier 48.6 ppm off.
+     - serious
+     - Integer time base (carrier 64 steps) and demodulation by sample index.
+     - Open: the model and the EVM measurement are not built yet.
+   * - 10
+     - The model 0.8 dB low at every code passes a signed maximum of 0.5 dB.
+     - minor
+     - ``model_agreement`` prints the largest absolute difference.
+     - Open: the model is not built yet.
+   * - 11
+     - ss_cold against ff_cold. A resistor-set tail current moves -45% to +35%, and the CML swing falls 20 to
+       37% at ss_cold.
+     - minor
+     - CML stages sized for the ss_cold swing.
+     - A development run of the LO generation at half the bench clock level at ss_cold
+       (``benches/dev/lo_gen.sp``), recorded in the design notes. It is not part of CI.
+   * - 12
+     - A CI run on 8 cores takes 25 to 30 minutes, not 20.
+     - minor
+     - Run-time table completed, and circuit faults planted on the short LO-path rows.
+     - ``.ci/run`` prints its elapsed time.
+   * - 13
+     - Power at typical, full code. LO trees and slice drivers cost about twice the first budget.
+     - minor
+     - Power budget updated to 31 mW.
+     - Row ``supply_power``.
