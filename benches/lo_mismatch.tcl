@@ -43,8 +43,11 @@ foreach p {1 2 3 4} {
         }
     }
 }
+# A leaf that misses pulses leaves no phase to measure, so the worst possible deviation is printed
 if {[llength $overlaps] < 4 * 32 * ($cycles - 1)} {
-    error "lo_mismatch: only [llength $overlaps] pulse handovers found"
+    puts "lo_mismatch: only [llength $overlaps] of [expr {4 * 32 * $cycles}] pulse handovers found, the LO is not running"
+    puts "quad_err_deg = 180"
+    exit 0
 }
 puts [format "overlap_min_ps = %.6g" [tcl::mathfunc::min {*}$overlaps]]
 puts [format "overlap_max_ps = %.6g" [tcl::mathfunc::max {*}$overlaps]]

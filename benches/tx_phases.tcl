@@ -32,7 +32,9 @@ foreach slot $slots deviation $deviations {
     set tag [format %03d [expr {(int(round([dict get $slot target])) + 360) % 360}]]
     tx::figure phase_dev_$tag $deviation
 }
-tx::figure phases_ok [phase::count_ok $targets $phases $amplitudes]
+# A quarter whose load amplitude is under 5% of VDDA counts as dead
+set alive [lmap amplitude $amplitudes {expr {$amplitude >= 0.05 * $vdda ? $amplitude : 0.0}}]
+tx::figure phases_ok [phase::count_ok $targets $phases $alive]
 tx::figure pout_min_dbm [tcl::mathfunc::min {*}[lmap slot $slots {dict get $slot dbm}]]
 tx::figure eff_min_pct [tcl::mathfunc::min {*}[lmap slot $slots {dict get $slot eff_pct}]]
 tx::figure phase_err_deg [expr {abs([phase::worst $deviations])}]
