@@ -1,0 +1,66 @@
+# Bench post-processing tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. meas meas.tcl]
+source [file join $here .. meas tx.tcl]
+source [file join $here cases make_tx_phases_record.tcl]
+
+# Run a post script on a record and return its figures as a dict
+proc run_post {script folder} {
+    set output [exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 SIGNOFF_VDDA=1.2 \
+        [info nameofexecutable] [file join $::here .. benches $script] 2>@1]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    return $figures
+}
+proc record {name dead} {
+    set folder [makeDirectory $name]
+    make_tx_phases_record [file join $folder tx_phases.dat] [file join $::here .. benches tx_phases.schedule] $dead
+    return $folder
+}
+
+test posts-1.1 {an ideal record gives eight good phases and no phase error} -body {
+    set figures [run_post tx_phases.tcl [record ideal {}]]
+    list [dict get $figures phases_ok] [expr {[dict get $figures phase_err_deg] < 0.1}]
+} -cleanup {
+    removeDirectory ideal
+} -result {8 1}
+
+test posts-1.2 {a dead quarter is not counted} -body {
+    dict get [run_post tx_phases.tcl [record dead {{0 -32}}]] phases_ok
+} -cleanup {
+    removeDirectory dead
+} -result 7
+
+test posts-1.3 {output power of 0.45 V into 50 ohm} -body {
+    set figures [run_post tx_phases.tcl [record power {}]]
+    expr {abs([dict get $figures pout_min_dbm] - 10 * log10(0.45 ** 2 / 100 / 1e-3)) < 0.02}
+} -cleanup {
+    removeDirectory power
+} -result 1
+
+test posts-1.4 {array efficiency and total power from the supply currents} -body {
+    set figures [run_post tx_phases.tcl [record supply {}]]
+    list [expr {abs([dict get $figures eff_min_pct] - 100 * 0.45 ** 2 / 100 / 6e-3) < 0.2}] \
+        [expr {abs([dict get $figures ptotal_mw] - 36.0) < 1e-3}]
+} -cleanup {
+    removeDirectory supply
+} -result {1 1}
+
+test posts-1.5 {a square bottom plate has no dip} -body {
+    expr {[dict get [run_post tx_phases.tcl [record dip {}]] dip_mv] < 1.0}
+} -cleanup {
+    removeDirectory dip
+} -result 1
+
+test posts-2.1 {a missing record fails} -body {
+    run_post tx_phases.tcl [makeDirectory empty]
+} -cleanup {
+    removeDirectory empty
+} -returnCodes error -match glob -result {*no file*}
+
+cleanupTests
