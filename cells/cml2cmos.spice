@@ -9,35 +9,46 @@ xm2 pull INP tail VSS sg13_lv_nmos w=3u l=0.13u ng=2 ; light load on the divider
 xm3 push INN tail VSS sg13_lv_nmos w=3u l=0.13u ng=2 ; matched to xm2
 
 * load the preamp
-xr1 VDD pull VSS rppd w=1u l=9u ; 2.4 k, 0.5 V swing at the ss_cold tail current
-xr2 VDD push VSS rppd w=1u l=9u ; matched to xr1
+xr1 VDD pull VSS rppd w=1u l=14u ; 3.8 k, about 0.5 V swing at the ss_cold tail current
+xr2 VDD push VSS rppd w=1u l=14u ; matched to xr1
 
-* couple each side
-xc1 gate_a push cap_cmim w=6.5u l=6.5u ; 65 fF, several times the inverter input
-xc2 gate_b pull cap_cmim w=6.5u l=6.5u ; matched to xc1
-
-* gate the inverters
+* gate the amplifier stage
 xm4 foot NB VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ; eight tail units, off with NB low
 xc3 foot VSS cap_cmim w=10u l=10u                   ; 150 fF, carries the edge current past xm4
 
-* amplify each side at its own trip point
-xm5 amp_a gate_a foot VSS sg13_lv_nmos w=1u l=0.13u ; light load on the coupler
-xm6 amp_a gate_a VDD VDD sg13_lv_pmos w=2u l=0.13u  ; twice xm5 for a mid-rail trip point
-xr3 amp_a gate_a VSS rppd w=0.5u l=40u              ; 21 k, high-pass corner far below the LO
-xm7 amp_b gate_b foot VSS sg13_lv_nmos w=1u l=0.13u ; matched to xm5
-xm8 amp_b gate_b VDD VDD sg13_lv_pmos w=2u l=0.13u  ; matched to xm6
-xr4 amp_b gate_b VSS rppd w=0.5u l=40u              ; matched to xr3
+* Drive each NMOS gate straight from the preamp and AC couple only the PMOS gate, which is self-biased
+* from its own output. An inverter biased at its trip point sits in weak inversion at ss_cold and has
+* no gain left at 2.44 GHz.
+xm5 amp_a pull foot VSS sg13_lv_nmos w=1.5u l=0.13u ; sinks hard while pull is high
+xm6 amp_a gate_a VDD VDD sg13_lv_pmos w=7.5u l=0.13u ; five times xm5, balances the high preamp level
+xc1 gate_a pull cap_cmim w=6u l=6u                    ; 55 fF, about five times the xm6 gate
+xr3 amp_a gate_a VSS rppd w=0.5u l=40u                ; 21 k, high-pass corner far below the LO
+xm7 amp_b push foot VSS sg13_lv_nmos w=1.5u l=0.13u ; matched to xm5
+xm8 amp_b gate_b VDD VDD sg13_lv_pmos w=7.5u l=0.13u ; matched to xm6
+xc2 gate_b push cap_cmim w=6u l=6u                    ; matched to xc1
+xr4 amp_b gate_b VSS rppd w=0.5u l=40u                ; matched to xr3
 
 * keep the sides complementary
-xm9 amp_a amp_b foot VSS sg13_lv_nmos w=0.3u l=0.13u  ; weak, the input must win
-xm10 amp_a amp_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; twice xm9
-xm11 amp_b amp_a foot VSS sg13_lv_nmos w=0.3u l=0.13u ; matched to xm9
-xm12 amp_b amp_a VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; matched to xm10
+xm9 amp_a amp_b foot VSS sg13_lv_nmos w=0.4u l=0.13u  ; weak, the preamp must win
+xm10 amp_a amp_b VDD VDD sg13_lv_pmos w=0.8u l=0.13u  ; twice xm9
+xm11 amp_b amp_a foot VSS sg13_lv_nmos w=0.4u l=0.13u ; matched to xm9
+xm12 amp_b amp_a VDD VDD sg13_lv_pmos w=0.8u l=0.13u  ; matched to xm10
+
+* restore both sides
+xm13 buf_a amp_a VSS VSS sg13_lv_nmos w=1.5u l=0.13u ; fanout 3 from the amplifier
+xm14 buf_a amp_a VDD VDD sg13_lv_pmos w=6u l=0.13u   ; four times xm13, keeps the ss_cold duty below 50 %
+xm15 buf_b amp_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u ; matched to xm13
+xm16 buf_b amp_b VDD VDD sg13_lv_pmos w=6u l=0.13u   ; matched to xm14
+
+* Cross-couple the buffer outputs with NMOS only. This lifts the ss_cold duty by about 9 %, and with
+* EN low both nodes sit low, so no keeper current flows.
+xm17 buf_a buf_b VSS VSS sg13_lv_nmos w=1u l=0.13u ; about two thirds of xm13
+xm18 buf_b buf_a VSS VSS sg13_lv_nmos w=1u l=0.13u ; matched to xm17
 
 * drive the pulse gates
-xm13 OUT amp_a VSS VSS sg13_lv_nmos w=2u l=0.13u   ; fanout 3 into two gate inputs
-xm14 OUT amp_a VDD VDD sg13_lv_pmos w=4u l=0.13u   ; twice xm13 for equal edges
-xm15 spare amp_b VSS VSS sg13_lv_nmos w=2u l=0.13u ; loads amp_b as xm13 loads amp_a
-xm16 spare amp_b VDD VDD sg13_lv_pmos w=4u l=0.13u ; matched to xm14
+xm19 OUT buf_a VSS VSS sg13_lv_nmos w=3u l=0.13u     ; fanout 3 into a NAND and a NOR input
+xm20 OUT buf_a VDD VDD sg13_lv_pmos w=7.5u l=0.13u   ; strong, the rising edge sets the pulse timing
+xm21 spare buf_b VSS VSS sg13_lv_nmos w=3u l=0.13u   ; loads buf_b as xm19 loads buf_a
+xm22 spare buf_b VDD VDD sg13_lv_pmos w=7.5u l=0.13u ; matched to xm20
 
 .ends cml2cmos

@@ -1,5 +1,5 @@
 * LO generation dev bench
-.param amp=0.3
+.param amp=0.3 enable=1
 .include corner.inc
 .include $ROOT/cells/ck_input.spice
 .include $ROOT/cells/lo_bias.spice
@@ -11,7 +11,7 @@
 vdiv vdd_div 0 {vdd}
 vcmos vdd_cmos 0 {vdd}
 vtree vdd_tree 0 {vdd}
-ven en 0 {vdd}
+ven en 0 {vdd*enable}
 
 * drive a 4.88 GHz clock through 50 ohm a side
 vckp ckp_src 0 sin(0 {amp} 4.88g)
@@ -77,6 +77,23 @@ let p_cmos_mw = -icmos*supply*1e3
 echo "p_cmos_mw = $&p_cmos_mw"
 let p_total_mw = p_div_mw + p_cmos_mw
 echo "p_total_mw = $&p_total_mw"
+
+* check that the pulses are held low when disabled
+meas tran ph1max max v(ph1) from=$&start to=16n > /dev/null
+meas tran ph2max max v(ph2) from=$&start to=16n > /dev/null
+meas tran ph3max max v(ph3) from=$&start to=16n > /dev/null
+meas tran ph4max max v(ph4) from=$&start to=16n > /dev/null
+let ph_max_v = ph1max
+if ph2max > ph_max_v
+  let ph_max_v = ph2max
+end
+if ph3max > ph_max_v
+  let ph_max_v = ph3max
+end
+if ph4max > ph_max_v
+  let ph_max_v = ph4max
+end
+echo "ph_max_v = $&ph_max_v"
 
 * stop here unless LI toggles
 let above = v(li) > half
