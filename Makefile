@@ -3,7 +3,7 @@
 CONFIG := signoff/gayal_quad.toml
 CORNER ?= tt
 
-.PHONY: all deps netlists test tx_phases bench signoff clean
+.PHONY: all deps netlists test tx_phases bench signoff clean review_unrotated
 
 all: netlists test
 
@@ -30,3 +30,7 @@ signoff: deps netlists
 
 clean:
 	rm -rf build spec
+
+# Design review finding 2: the array with every slice in one NAND4 order
+review_unrotated: deps netlists
+	bash scripts/review_unrotated.sh $(CORNER)

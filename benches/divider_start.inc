@@ -1,3 +1,4 @@
-* Divider start state: master and slave outputs set apart, solved in the operating point.
+* Divider start state, solved in the operating point. The 20 mV split is enough for the latches to regenerate
+* in a known direction, and small enough that the AC-coupled converter stages settle within a few cycles.
 * Fixed levels, because .ic takes no expressions.
-.ic v(xdut.ip)=1.0 v(xdut.in)=0.6 v(xdut.qp)=1.0 v(xdut.qn)=0.6
+.ic v(xdut.ip)=0.95 v(xdut.in)=0.93 v(xdut.qp)=0.95 v(xdut.qn)=0.93

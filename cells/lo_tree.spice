@@ -1,47 +1,46 @@
 * LO distribution tree
 
-* Stages fed by a high pulse have a strong NMOS and those fed by a low pulse a strong PMOS.
-* The skew makes up for the narrowing at ss, where the edges take half the pulse width.
-* A balanced tree loses 3 to 5 ps a stage there and the pulse dies in the twigs.
+* P/N alternates between 2.15 and 2.3 so the pulse keeps its width at tt (within 4 ps over eight stages).
+* At ss the 10 to 90% edges take half the pulse width and this tree loses the pulse, which is open.
 
 .subckt lo_tree_root A Y VDD VSS
 xmn Y A VSS VSS sg13_lv_nmos w=3.25u l=0.13u ng=2  $ fanout 1.6 into the feed, sets the pulse former load
-xmp Y A VDD VDD sg13_lv_pmos w=6.01u l=0.13u ng=4  $ weak, delays the end of the low output pulse
+xmp Y A VDD VDD sg13_lv_pmos w=6.99u l=0.13u ng=4  $ 2.15 times the NMOS, keeps the width
 .ends lo_tree_root
 
 .subckt lo_tree_feed A Y VDD VSS
-xmn Y A VSS VSS sg13_lv_nmos w=4.9u l=0.13u ng=2  $ weak, delays the end of the high output pulse
-xmp Y A VDD VDD sg13_lv_pmos w=12.99u l=0.13u ng=4  $ fanout 1.6 into the trunk driver
+xmn Y A VSS VSS sg13_lv_nmos w=4.9u l=0.13u ng=2  $ fanout 1.6 into the next stage
+xmp Y A VDD VDD sg13_lv_pmos w=11.27u l=0.13u ng=4  $ 2.3 times the NMOS, keeps the width
 .ends lo_tree_feed
 
 .subckt lo_tree_trunk A Y VDD VSS
 xmn Y A VSS VSS sg13_lv_nmos w=7.4u l=0.13u ng=4  $ fanout 1.6 into the trunk wire and two branches
-xmp Y A VDD VDD sg13_lv_pmos w=13.69u l=0.13u ng=4  $ weak, delays the end of the low output pulse
+xmp Y A VDD VDD sg13_lv_pmos w=15.91u l=0.13u ng=4  $ 2.15 times the NMOS, keeps the width
 .ends lo_tree_trunk
 
 .subckt lo_tree_branch A Y VDD VSS
-xmn Y A VSS VSS sg13_lv_nmos w=4.3u l=0.13u ng=2  $ weak, delays the end of the high output pulse
-xmp Y A VDD VDD sg13_lv_pmos w=11.39u l=0.13u ng=4  $ fanout 1.6 into two limbs and the wire
+xmn Y A VSS VSS sg13_lv_nmos w=4.3u l=0.13u ng=2  $ fanout 1.6 into the next stage
+xmp Y A VDD VDD sg13_lv_pmos w=9.89u l=0.13u ng=4  $ 2.3 times the NMOS, keeps the width
 .ends lo_tree_branch
 
 .subckt lo_tree_limb A Y VDD VSS
 xmn Y A VSS VSS sg13_lv_nmos w=2.8u l=0.13u ng=2  $ fanout 1.6 into two twigs and the wire
-xmp Y A VDD VDD sg13_lv_pmos w=5.18u l=0.13u ng=2  $ weak, delays the end of the low output pulse
+xmp Y A VDD VDD sg13_lv_pmos w=6.02u l=0.13u ng=2  $ 2.15 times the NMOS, keeps the width
 .ends lo_tree_limb
 
 .subckt lo_tree_twig A Y VDD VSS
-xmn Y A VSS VSS sg13_lv_nmos w=1.9u l=0.13u ng=2  $ weak, delays the end of the high output pulse
-xmp Y A VDD VDD sg13_lv_pmos w=5.03u l=0.13u ng=2  $ fanout 1.6 into two stems and the wire
+xmn Y A VSS VSS sg13_lv_nmos w=1.9u l=0.13u ng=2  $ fanout 1.6 into the next stage
+xmp Y A VDD VDD sg13_lv_pmos w=4.37u l=0.13u ng=2  $ 2.3 times the NMOS, keeps the width
 .ends lo_tree_twig
 
 .subckt lo_tree_stem A Y VDD VSS
 xmn Y A VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1  $ fanout 1.6 into two leaves
-xmp Y A VDD VDD sg13_lv_pmos w=2.04u l=0.13u ng=2  $ weak, delays the end of the low output pulse
+xmp Y A VDD VDD sg13_lv_pmos w=2.37u l=0.13u ng=2  $ 2.15 times the NMOS, keeps the width
 .ends lo_tree_stem
 
 .subckt lo_tree_leaf A Y VDD VSS
-xmn Y A VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1  $ weak, delays the end of the high output pulse
-xmp Y A VDD VDD sg13_lv_pmos w=2.12u l=0.13u ng=2  $ full swing into one NAND2 input at ss
+xmn Y A VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1  $ fanout 1.6 into the next stage
+xmp Y A VDD VDD sg13_lv_pmos w=1.84u l=0.13u ng=2  $ 2.3 times the NMOS, keeps the width
 .ends lo_tree_leaf
 
 .subckt lo_tree IN L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 L12 L13 L14 L15 L16 L17 L18 L19 L20 L21 L22 L23 L24 L25 L26 L27 L28 L29 L30 L31 VDD VSS

@@ -31,10 +31,32 @@ Crowbar current with EN low
    preamplifier outputs then sit at VDD (1.47 mW at tt with EN low). The PMOS keepers were removed, and the
    disabled LO generation draws 0.3 µW.
 
-Converter at the slow corners
-   At ss_cold and ss_hot the resistor-loaded preamplifier and its inverters switch in about 200 ps, and the LO is
-   lost or turned into runt pulses. This is open: the converter is being redesigned around a self-biased
-   inverter, and the rows that need the slow corners stay in ``signoff/pending``.
+Trip-point biased inverter
+   AC coupling the divider straight into a self-biased inverter failed at ss_cold, where a 1/2 µm inverter at
+   its trip point draws about 2 µA and has a gain below one at 2.44 GHz. The converter keeps a resistor-loaded
+   preamplifier (3.8 kΩ loads, about 0.5 V of swing at ss_cold), drives the NMOS gate of the next stage directly
+   from it, and AC couples only the PMOS gate, which is self-biased through 21 kΩ.
+
+Duty following the corner
+   The split-gate stage gives 41% duty at ss_cold and 53% at tt, because the NMOS drive follows the
+   preamplifier common mode. With PH1 = LI·LQB the overlap of adjacent pulses moved by about 4 ps for each
+   percent of duty. Each pulse gate now starts its pulse on the rise of its own clock and ends it on the rise
+   of the next clock (PH1 = LI·NOT(LQ)·EN, which equals LI·LQB·EN), so the duty drops out of the overlap. Every
+   pulse edge is the rising edge of a converter output through the same gate, so the four pulses stay alike.
+   ``benches/dev/lo_gen.sp`` (schematic) gives an overlap of 14.3, 6.2, 13.3 and 10.4 ps at tt, ss_hot,
+   ss_cold and ff_cold.
+
+Slow stop path
+   With the start input at the top of the NAND, the stop edge had to recharge the node below it and added
+   about 25 ps of overlap at tt. The stop input is now at the top of the stack.
+
+Late stop rise
+   With the converter duty above about 55% at ss_cold, LQ was still falling as LI rose, the stop node rose
+   late, and PH1 became a runt. The buffer PMOS was made four times the NMOS and the NOR pull-up widened.
+
+Slow start path
+   From the LI rise to the PH1 rise took about 140 ps at ss_cold. EN was moved from the NAND stack into the
+   stop NOR, so that the NAND is two high, which brought the delay to 114 ps.
 
 Slices and LO tree
 ------------------
@@ -54,8 +76,20 @@ Four-inversion tree
    0.27 V at tt. The tree was given six inversions with fanouts 1, 2, 4, 2 and 2.
 
 Tree at the slow corners
-   At ss_hot and ss_cold the pulse former's output shrinks the 112 ps pulse to 102 to 106 ps, and the root
-   output never reaches full swing at a fanout of 2.5 (``benches/dev/tree_check.sp``, schematic). This is open.
+   With balanced inverters at a fanout of 1.5, a 112 ps pulse loses 3 to 4 ps a stage at ss_hot, because the
+   10 to 90% edges take half the pulse width, and it dies after six to eight stages. At tt the loss is 0.2 ps
+   a stage. The tree now has eight inversions at a fanout of about 1.6, and each stage is skewed (strong NMOS
+   where the input pulse is high, strong PMOS where it is low), which keeps the pulse alive at ss. The skew
+   widens the pulse at every corner, so the leaves are 18 to 42 ps wider than the tree input
+   (``benches/dev/tree_check.sp``, schematic: 154, 128, 147 and 141 ps for a 110 to 113 ps input at tt, ss_hot,
+   ss_cold and ff_cold). Adjacent quarters then overlap by 25 to 50 ps, not 5 to 15 ps. This is open. Forming
+   the 25% pulse in each slice from the 50% clocks, which pass fanout-2 stages at ss without narrowing, is the
+   proposed fix and changes the plan, so it needs a design review first.
+
+NAND4 sizing at ss_hot
+   A stronger NAND4 pull-up kept the plate high through the other quarters at ss_hot, and a weaker pull-down
+   did the same. A smaller NAND2 LO input cut the stack position 3 plate pulse from 72 to 67 ps. All three were
+   reverted, and the NAND4 stays marginal at ss_hot.
 
 Integration
 -----------

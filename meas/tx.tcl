@@ -44,12 +44,20 @@ proc tx::measure {data schedule vdd vdda} {
         set pvdd [expr {-$vdd * [dft::mean $times $ivdd $start $stop]}]
         set pvdda [expr {-$vdda * [dft::mean $times $ivdda $start $stop]}]
         set pload [rf::power $amplitude $rload]
+
+        # A dead array draws no VDDA power, and its efficiency is then printed as 0
+        if {$pvdda > 1e-6} {
+            set efficiency [rf::efficiency_pct $amplitude $rload $pvdda]
+        } else {
+            puts "tx: code $i $q drew [format %.3g [expr {$pvdda * 1e3}]] mW from VDDA, efficiency printed as 0"
+            set efficiency 0.0
+        }
         lappend results [dict create i $i q $q amplitude $amplitude phase $phase \
             target [expr {atan2($q, $i) * 180.0 / acos(-1)}] \
             dbm [rf::dbm $amplitude $rload] pload_mw [expr {$pload * 1e3}] \
             pvdd_mw [expr {$pvdd * 1e3}] pvdda_mw [expr {$pvdda * 1e3}] \
             ptotal_mw [expr {($pvdd + $pvdda) * 1e3}] \
-            eff_pct [rf::efficiency_pct $amplitude $rload $pvdda]]
+            eff_pct $efficiency]
     }
     return $results
 }

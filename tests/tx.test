@@ -71,4 +71,12 @@ test tx-2.4 {a missing supply column fails} -body {
     tx::measure $data [tx::schedule [file join $here cases tx_two_codes.schedule]] 1.2 1.2
 } -returnCodes error -match glob -result *
 
+test tx-2.5 {a dead array prints no efficiency above 0} -body {
+    set data [wave::read [file join $here cases tx_two_codes.dat]]
+    dict set data i(vvdda) [lmap value [dict get $data i(vvdda)] {expr {0.0}}]
+    lmap slot [tx::measure $data [tx::schedule [file join $here cases tx_two_codes.schedule]] 1.2 1.2] {
+        dict get $slot eff_pct
+    }
+} -output {*printed as 0*} -match glob -result {0.0 0.0}
+
 cleanupTests

@@ -1,0 +1,15 @@
+#!/usr/bin/env bash
+# Phase error with every slice in one NAND4 order
+set -euo pipefail
+corner=${1:-ss_hot}
+root=$(pwd)
+copy=build/unrotated
+
+# Copy the tracked sources and unrotate the array
+rm -rf "$copy"
+mkdir -p "$copy"
+git ls-files -z | tar --null -T - -cf - | tar -xf - -C "$copy"
+tclsh scripts/unrotate.tcl "$copy/cells/slice_array.spice"
+
+echo "review_unrotated: tx_phases at $corner, every slice in one order"
+(cd "$copy" && signoff sim signoff/gayal_quad.toml tx_phases --corner "$corner") | tee "$root/build/unrotated.log"
