@@ -78,13 +78,17 @@ Four-inversion tree
 Tree at the slow corners
    With balanced inverters at a fanout of 1.5, a 112 ps pulse loses 3 to 4 ps a stage at ss_hot, because the
    10 to 90% edges take half the pulse width, and it dies after six to eight stages. At tt the loss is 0.2 ps
-   a stage. The tree now has eight inversions at a fanout of about 1.6, and each stage is skewed (strong NMOS
-   where the input pulse is high, strong PMOS where it is low), which keeps the pulse alive at ss. The skew
-   widens the pulse at every corner, so the leaves are 18 to 42 ps wider than the tree input
-   (``benches/dev/tree_check.sp``, schematic: 154, 128, 147 and 141 ps for a 110 to 113 ps input at tt, ss_hot,
-   ss_cold and ff_cold). Adjacent quarters then overlap by 25 to 50 ps, not 5 to 15 ps. This is open. Forming
-   the 25% pulse in each slice from the 50% clocks, which pass fanout-2 stages at ss without narrowing, is the
-   proposed fix and changes the plan, so it needs a design review first.
+   a stage. An eight-inversion tree skewed stage by stage (P/N of 1.85 and 2.65 alternating) kept the pulse
+   alive at all four corners in ``benches/dev/tree_check.sp`` (schematic), but widened it by 18 to 42 ps
+   (leaves of 154, 128, 147 and 141 ps for a 110 to 113 ps input at tt, ss_hot, ss_cold and ff_cold).
+   In the whole circuit at tt the axis codes then gave 5.3 dBm and the diagonal codes -1.7 dBm, because the
+   union of two widened quarters is far wider than half a cycle, so only four phases of eight counted in
+   ``tx_phases``. P/N of 2.2 in every stage narrowed the pulse by 5 ps at tt, and 2.15 and 2.3 alternating
+   widen it by 3.8 ps at tt, which is now used. That tree loses the pulse at ss_hot and ss_cold, which is
+   open. A skew cannot serve both ends, because the narrowing at ss grows much faster than linearly while a
+   skew widens by a fixed share of the delay at every corner. Forming the 25% pulse in each slice from the 50%
+   clocks, which pass fanout-2 stages at ss without narrowing, is the proposed fix. It changes the plan, so it
+   needs a design review first.
 
 NAND4 sizing at ss_hot
    A stronger NAND4 pull-up kept the plate high through the other quarters at ss_hot, and a weaker pull-down
@@ -108,3 +112,51 @@ LO start-up inside the first window
    In the first ``tx_phases`` run at tt the bottom plates began switching only 2.99 ns after the start, inside
    the first code's measurement window, which read -0.60 dBm and 8.3° of phase error. The benches now wait ten
    carrier cycles before the first code.
+
+Recorded runs
+-------------
+
+These runs are not part of CI. Each was made on the schematic with the development runner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ``lo_gen.sp``: overlap of adjacent pulses at the pulse former (ps)
+     - 14.3
+     - 6.2
+     - 13.3
+     - 10.4
+   * - ``lo_gen.sp`` with half the clock amplitude (``amp=0.15``): overlap (ps)
+     -
+     - 7.1
+     - 13.2
+     -
+   * - ``lo_gen.sp``: power of the converters and pulse gates (mW)
+     - 5.02
+     - 3.44
+     - 3.42
+     - 6.74
+   * - ``slice_check.sp``: VDDA charge per bottom-plate rising edge (fC)
+     - 54.5
+     - 51.0
+     - 52.0
+     - 56.1
+   * - ``slice_check.sp``: of which switch drains and crowbar (fC)
+     - 19.6
+     - 14.7
+     - 15.5
+     - 21.3
+   * - ``tree_check.sp`` (P/N 2.15 and 2.3): leaf pulse width for a 111.8 ps input (ps)
+     - 115.6
+     - lost
+     - lost
+     -
+
+The slice charge was taken with the first-cut switch (4/11 µm) driven by ideal 112 ps pulses. Its drain share
+(29 to 38%) is the budget that the array efficiency row depends on, against the plan's 3 to 4 fF per µm of
+switch NMOS (16 fF, or 17 to 19 fC at 1.08 to 1.2 V).

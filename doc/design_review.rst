@@ -30,8 +30,9 @@ stands in ``signoff/pending``.
        position is 6 to 16 ps later, giving 1.3 to 4 deg of phase error at the full codes.
      - serious
      - Quarter p drives NAND4 stack position (p + k) mod 4 in slice k.
-     - Row ``phase_error`` at every corner. The run with all slices in one order is open: it needs a second
-       array netlist and a whole-circuit run, and is listed in ``signoff/pending``.
+     - Row ``phase_error`` at every corner. ``make review_unrotated CORNER=...`` runs ``tx_phases`` on a copy
+       whose array has every slice in one order, for comparison. Its result is recorded in the design notes.
+       At ss the whole circuit does not run yet, so the ss comparison is open.
    * - 3
      - ss or ff_cold, converter at 48% duty and 92 ps leaves. An 8 to 10 ps gap at each handover lets the
        NAND4 inputs all be high for 17 to 37 ps, so shared slices dip.
@@ -88,8 +89,8 @@ stands in ``signoff/pending``.
        37% at ss_cold.
      - minor
      - CML stages sized for the ss_cold swing.
-     - A development run of the LO generation at half the bench clock level at ss_cold
-       (``benches/dev/lo_gen.sp``), recorded in the design notes. It is not part of CI.
+     - The LO generation development bench (``benches/dev/lo_gen.sp``) at half the bench clock level at
+       ss_cold and ss_hot, recorded in the design notes. It is not part of CI.
    * - 12
      - A CI run on 8 cores takes 25 to 30 minutes, not 20.
      - minor
