@@ -40,7 +40,7 @@ xtree4 ph4
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 run
 wrdata lo_mismatch.dat v(p1_0) v(p1_1) v(p1_2) v(p1_3) v(p1_4) v(p1_5) v(p1_6) v(p1_7) v(p1_8) v(p1_9) v(p1_10) v(p1_11) v(p1_12) v(p1_13) v(p1_14) v(p1_15) v(p1_16) v(p1_17) v(p1_18) v(p1_19) v(p1_20) v(p1_21) v(p1_22) v(p1_23) v(p1_24) v(p1_25) v(p1_26) v(p1_27) v(p1_28) v(p1_29) v(p1_30) v(p1_31) v(p2_0) v(p2_1) v(p2_2) v(p2_3) v(p2_4) v(p2_5) v(p2_6) v(p2_7) v(p2_8) v(p2_9) v(p2_10) v(p2_11) v(p2_12) v(p2_13) v(p2_14) v(p2_15) v(p2_16) v(p2_17) v(p2_18) v(p2_19) v(p2_20) v(p2_21) v(p2_22) v(p2_23) v(p2_24) v(p2_25) v(p2_26) v(p2_27) v(p2_28) v(p2_29) v(p2_30) v(p2_31) v(p3_0) v(p3_1) v(p3_2) v(p3_3) v(p3_4) v(p3_5) v(p3_6) v(p3_7) v(p3_8) v(p3_9) v(p3_10) v(p3_11) v(p3_12) v(p3_13) v(p3_14) v(p3_15) v(p3_16) v(p3_17) v(p3_18) v(p3_19) v(p3_20) v(p3_21) v(p3_22) v(p3_23) v(p3_24) v(p3_25) v(p3_26) v(p3_27) v(p3_28) v(p3_29) v(p3_30) v(p3_31) v(p4_0) v(p4_1) v(p4_2) v(p4_3) v(p4_4) v(p4_5) v(p4_6) v(p4_7) v(p4_8) v(p4_9) v(p4_10) v(p4_11) v(p4_12) v(p4_13) v(p4_14) v(p4_15) v(p4_16) v(p4_17) v(p4_18) v(p4_19) v(p4_20) v(p4_21) v(p4_22) v(p4_23) v(p4_24) v(p4_25) v(p4_26) v(p4_27) v(p4_28) v(p4_29) v(p4_30) v(p4_31)
 .endc

@@ -27,7 +27,7 @@ inoise ip in trrandom(2 25p 0 0.5u 0)
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 run
 wrdata lo_startup.dat v(ph1) v(ckp) v(ckn)
 .endc

@@ -9,7 +9,7 @@ tx_backoff: whole circuit from full code to 12 dB back-off at 0 and 45 deg
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 run
 wrdata tx_backoff.dat v(load) i(vvdd) i(vvdda)
 .endc

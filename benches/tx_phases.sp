@@ -9,7 +9,7 @@ tx_phases: whole circuit at full code, eight phases
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 run
 wrdata tx_phases.dat v(load) i(vvdd) i(vvdda) v(xdut.xarray.xs0.bottom)
 .endc

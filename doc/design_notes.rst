@@ -157,6 +157,11 @@ These runs are not part of CI. Each was made on the schematic with the developme
      - lost
      -
 
+``make review_unrotated CORNER=tt`` ran ``tx_phases`` (schematic, whole circuit) on a copy whose array has
+quarter p on NAND4 stack position p - 1 in every slice. Its phase error was 10.7°, against 2.0° with the
+rotated order in the same bench at tt, and its output power spread from 0.84 to 4.75 dBm against 1.27 to
+4.44 dBm. The rotation stays.
+
 The slice charge was taken with the first-cut switch (4/11 µm) driven by ideal 112 ps pulses. Its drain share
 (29 to 38%) is the budget that the array efficiency row depends on, against the plan's 3 to 4 fF per µm of
 switch NMOS (16 fF, or 17 to 19 fC at 1.08 to 1.2 V).
