@@ -113,6 +113,10 @@ LO start-up inside the first window
    the first code's measurement window, which read -0.60 dBm and 8.3° of phase error. The benches now wait ten
    carrier cycles before the first code.
 
+Repeated time stamps
+   At eight digits a 390 ns ``lo_startup`` record repeated time stamps at ss_hot, ss_cold and ff_cold, and the
+   waveform reader refused the file, so the row had no figure there. Every bench now writes twelve digits.
+
 Recorded runs
 -------------
 
