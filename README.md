@@ -20,11 +20,9 @@ T1..T4[31:0] ──────────────────────�
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), made by `signoff run signoff/gayal_quad.toml`
-on commit 7c57cd6, the circuit of this release, with the benches named in the first column. The lo_startup
-figures at ss_hot, ss_cold and ff_cold are from `signoff sim` of the same circuit after the waveform files were
-given twelve digits, because the eight-digit files of that run repeated time stamps. Limits are the
-specification's. A dash means the bench gave no figure at that corner.
+Every figure below is from the schematic (no layout is drawn yet), made by `.ci/run` in a fresh clone of
+commit 64aca86, which runs `signoff run signoff/gayal_quad.toml`, with the benches named in the first column.
+Limits are the specification's.
 
 | Figure (bench) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
