@@ -51,4 +51,7 @@ xm20 OUT buf_a VDD VDD sg13_lv_pmos w=7.5u l=0.13u   ; strong, the rising edge s
 xm21 spare buf_b VSS VSS sg13_lv_nmos w=3u l=0.13u   ; loads buf_b as xm19 loads buf_a
 xm22 spare buf_b VDD VDD sg13_lv_pmos w=7.5u l=0.13u ; matched to xm20
 
+* Estimated wire load
+xwout OUT VSS cparasitic c=4f  $ 20 um to a start and a stop input of the pulse gates
+
 .ends cml2cmos

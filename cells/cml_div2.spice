@@ -5,6 +5,12 @@
 xmaster CIP CIN QN QP IP IN NB VDD VSS cml_div2_latch
 xslave CIN CIP IP IN QP QN NB VDD VSS cml_div2_latch
 
+* Estimated wire loads, about 25 um to the other latch and the converters at 0.2 fF/um
+xwip IP VSS cparasitic c=5f  $ route to the slave and two converters
+xwin IN VSS cparasitic c=5f  $ as xwip
+xwqp QP VSS cparasitic c=5f  $ route to the master and two converters
+xwqn QN VSS cparasitic c=5f  $ as xwqp
+
 .ends cml_div2
 
 .subckt cml_div2_latch CKP CKN DP DN OP ON NB VDD VSS

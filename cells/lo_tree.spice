@@ -125,70 +125,70 @@ xleaf30 stem15 L30 VDD VSS lo_tree_leaf
 xleaf31 stem15 L31 VDD VSS lo_tree_leaf
 
 * Wire loads at 0.2 fF/um
-xwroot root VSS cparasitic c=2f
-xwfeed feed VSS cparasitic c=2f
-xwtrunk trunk VSS cparasitic c=19f
-xwbranch0 branch0 VSS cparasitic c=7f
-xwbranch1 branch1 VSS cparasitic c=7f
-xwlimb0 limb0 VSS cparasitic c=7f
-xwlimb1 limb1 VSS cparasitic c=7f
-xwlimb2 limb2 VSS cparasitic c=7f
-xwlimb3 limb3 VSS cparasitic c=7f
-xwtwig0 twig0 VSS cparasitic c=5f
-xwtwig1 twig1 VSS cparasitic c=5f
-xwtwig2 twig2 VSS cparasitic c=5f
-xwtwig3 twig3 VSS cparasitic c=5f
-xwtwig4 twig4 VSS cparasitic c=5f
-xwtwig5 twig5 VSS cparasitic c=5f
-xwtwig6 twig6 VSS cparasitic c=5f
-xwtwig7 twig7 VSS cparasitic c=5f
-xwstem0 stem0 VSS cparasitic c=2f
-xwstem1 stem1 VSS cparasitic c=2f
-xwstem2 stem2 VSS cparasitic c=2f
-xwstem3 stem3 VSS cparasitic c=2f
-xwstem4 stem4 VSS cparasitic c=2f
-xwstem5 stem5 VSS cparasitic c=2f
-xwstem6 stem6 VSS cparasitic c=2f
-xwstem7 stem7 VSS cparasitic c=2f
-xwstem8 stem8 VSS cparasitic c=2f
-xwstem9 stem9 VSS cparasitic c=2f
-xwstem10 stem10 VSS cparasitic c=2f
-xwstem11 stem11 VSS cparasitic c=2f
-xwstem12 stem12 VSS cparasitic c=2f
-xwstem13 stem13 VSS cparasitic c=2f
-xwstem14 stem14 VSS cparasitic c=2f
-xwstem15 stem15 VSS cparasitic c=2f
-xwl0 L0 VSS cparasitic c=1f
-xwl1 L1 VSS cparasitic c=1f
-xwl2 L2 VSS cparasitic c=1f
-xwl3 L3 VSS cparasitic c=1f
-xwl4 L4 VSS cparasitic c=1f
-xwl5 L5 VSS cparasitic c=1f
-xwl6 L6 VSS cparasitic c=1f
-xwl7 L7 VSS cparasitic c=1f
-xwl8 L8 VSS cparasitic c=1f
-xwl9 L9 VSS cparasitic c=1f
-xwl10 L10 VSS cparasitic c=1f
-xwl11 L11 VSS cparasitic c=1f
-xwl12 L12 VSS cparasitic c=1f
-xwl13 L13 VSS cparasitic c=1f
-xwl14 L14 VSS cparasitic c=1f
-xwl15 L15 VSS cparasitic c=1f
-xwl16 L16 VSS cparasitic c=1f
-xwl17 L17 VSS cparasitic c=1f
-xwl18 L18 VSS cparasitic c=1f
-xwl19 L19 VSS cparasitic c=1f
-xwl20 L20 VSS cparasitic c=1f
-xwl21 L21 VSS cparasitic c=1f
-xwl22 L22 VSS cparasitic c=1f
-xwl23 L23 VSS cparasitic c=1f
-xwl24 L24 VSS cparasitic c=1f
-xwl25 L25 VSS cparasitic c=1f
-xwl26 L26 VSS cparasitic c=1f
-xwl27 L27 VSS cparasitic c=1f
-xwl28 L28 VSS cparasitic c=1f
-xwl29 L29 VSS cparasitic c=1f
-xwl30 L30 VSS cparasitic c=1f
-xwl31 L31 VSS cparasitic c=1f
+xwroot root VSS cparasitic c=2f  $ 10 um of branch
+xwfeed feed VSS cparasitic c=2f  $ 10 um of branch
+xwtrunk trunk VSS cparasitic c=19f  $ 95 um of branch
+xwbranch0 branch0 VSS cparasitic c=7f  $ 35 um of branch
+xwbranch1 branch1 VSS cparasitic c=7f  $ 35 um of branch
+xwlimb0 limb0 VSS cparasitic c=7f  $ 35 um of branch
+xwlimb1 limb1 VSS cparasitic c=7f  $ 35 um of branch
+xwlimb2 limb2 VSS cparasitic c=7f  $ 35 um of branch
+xwlimb3 limb3 VSS cparasitic c=7f  $ 35 um of branch
+xwtwig0 twig0 VSS cparasitic c=5f  $ 25 um of branch
+xwtwig1 twig1 VSS cparasitic c=5f  $ 25 um of branch
+xwtwig2 twig2 VSS cparasitic c=5f  $ 25 um of branch
+xwtwig3 twig3 VSS cparasitic c=5f  $ 25 um of branch
+xwtwig4 twig4 VSS cparasitic c=5f  $ 25 um of branch
+xwtwig5 twig5 VSS cparasitic c=5f  $ 25 um of branch
+xwtwig6 twig6 VSS cparasitic c=5f  $ 25 um of branch
+xwtwig7 twig7 VSS cparasitic c=5f  $ 25 um of branch
+xwstem0 stem0 VSS cparasitic c=2f  $ 10 um of branch
+xwstem1 stem1 VSS cparasitic c=2f  $ 10 um of branch
+xwstem2 stem2 VSS cparasitic c=2f  $ 10 um of branch
+xwstem3 stem3 VSS cparasitic c=2f  $ 10 um of branch
+xwstem4 stem4 VSS cparasitic c=2f  $ 10 um of branch
+xwstem5 stem5 VSS cparasitic c=2f  $ 10 um of branch
+xwstem6 stem6 VSS cparasitic c=2f  $ 10 um of branch
+xwstem7 stem7 VSS cparasitic c=2f  $ 10 um of branch
+xwstem8 stem8 VSS cparasitic c=2f  $ 10 um of branch
+xwstem9 stem9 VSS cparasitic c=2f  $ 10 um of branch
+xwstem10 stem10 VSS cparasitic c=2f  $ 10 um of branch
+xwstem11 stem11 VSS cparasitic c=2f  $ 10 um of branch
+xwstem12 stem12 VSS cparasitic c=2f  $ 10 um of branch
+xwstem13 stem13 VSS cparasitic c=2f  $ 10 um of branch
+xwstem14 stem14 VSS cparasitic c=2f  $ 10 um of branch
+xwstem15 stem15 VSS cparasitic c=2f  $ 10 um of branch
+xwl0 L0 VSS cparasitic c=1f  $ 5 um of branch
+xwl1 L1 VSS cparasitic c=1f  $ 5 um of branch
+xwl2 L2 VSS cparasitic c=1f  $ 5 um of branch
+xwl3 L3 VSS cparasitic c=1f  $ 5 um of branch
+xwl4 L4 VSS cparasitic c=1f  $ 5 um of branch
+xwl5 L5 VSS cparasitic c=1f  $ 5 um of branch
+xwl6 L6 VSS cparasitic c=1f  $ 5 um of branch
+xwl7 L7 VSS cparasitic c=1f  $ 5 um of branch
+xwl8 L8 VSS cparasitic c=1f  $ 5 um of branch
+xwl9 L9 VSS cparasitic c=1f  $ 5 um of branch
+xwl10 L10 VSS cparasitic c=1f  $ 5 um of branch
+xwl11 L11 VSS cparasitic c=1f  $ 5 um of branch
+xwl12 L12 VSS cparasitic c=1f  $ 5 um of branch
+xwl13 L13 VSS cparasitic c=1f  $ 5 um of branch
+xwl14 L14 VSS cparasitic c=1f  $ 5 um of branch
+xwl15 L15 VSS cparasitic c=1f  $ 5 um of branch
+xwl16 L16 VSS cparasitic c=1f  $ 5 um of branch
+xwl17 L17 VSS cparasitic c=1f  $ 5 um of branch
+xwl18 L18 VSS cparasitic c=1f  $ 5 um of branch
+xwl19 L19 VSS cparasitic c=1f  $ 5 um of branch
+xwl20 L20 VSS cparasitic c=1f  $ 5 um of branch
+xwl21 L21 VSS cparasitic c=1f  $ 5 um of branch
+xwl22 L22 VSS cparasitic c=1f  $ 5 um of branch
+xwl23 L23 VSS cparasitic c=1f  $ 5 um of branch
+xwl24 L24 VSS cparasitic c=1f  $ 5 um of branch
+xwl25 L25 VSS cparasitic c=1f  $ 5 um of branch
+xwl26 L26 VSS cparasitic c=1f  $ 5 um of branch
+xwl27 L27 VSS cparasitic c=1f  $ 5 um of branch
+xwl28 L28 VSS cparasitic c=1f  $ 5 um of branch
+xwl29 L29 VSS cparasitic c=1f  $ 5 um of branch
+xwl30 L30 VSS cparasitic c=1f  $ 5 um of branch
+xwl31 L31 VSS cparasitic c=1f  $ 5 um of branch
 
 .ends lo_tree

@@ -34,4 +34,7 @@ xm8 nand stop VDD VDD sg13_lv_pmos w=4u l=0.13u  ; trims the overlap, 1 um is ab
 xm9 Y nand VSS VSS sg13_lv_nmos w=2u l=0.13u  ; fanout 3 into the root and its wire
 xm10 Y nand VDD VDD sg13_lv_pmos w=4u l=0.13u ; twice xm9 for equal edges
 
+* Estimated wire load
+xwy Y VSS cparasitic c=4f  $ 20 um to the tree root
+
 .ends pulse25_gate

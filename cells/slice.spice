@@ -49,8 +49,8 @@ xmsp bottom drive VDDA VDDA sg13_lv_pmos w=11u l=0.13u ng=4  $ on-resistance wit
 xcu OUT bottom cap_cmim w=4.4u l=4.4u  $ 29.7 fF unit
 
 * Local wiring
-xwselect select VSS cparasitic c=0.5f
-xwdrive drive VSS cparasitic c=2f
-xwbottom bottom VSS cparasitic c=2f
+xwselect select VSS cparasitic c=0.5f  $ 2.5 um from the NAND4 to the driver
+xwdrive drive VSS cparasitic c=2f  $ 10 um across both switch gates
+xwbottom bottom VSS cparasitic c=2f  $ 10 um from the switch drains to the plate
 
 .ends slice

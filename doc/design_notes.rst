@@ -113,9 +113,34 @@ LO start-up inside the first window
    the first code's measurement window, which read -0.60 dBm and 8.3° of phase error. The benches now wait ten
    carrier cycles before the first code.
 
+Constant pi in a parameter
+   ``{2*pi*fc*lser/15}`` stopped ngspice with an undefined parameter, because ``pi`` is not known in a
+   parameter expression without a compatibility mode. The benches write the number.
+
+LO start-up inside the mismatch window
+   The first ``lo_mismatch`` runs measured the last six cycles of a 3.6 ns run. The LO began only after about
+   1.5 ns, some leaves had fewer pulses than the window holds, and the post reported the LO as not running.
+   The run is now 5 ns long.
+
+Divider start state against the AC-coupled converter
+   With the start state split by 0.4 V, the coupling capacitors of the converter charged to an unbalanced
+   operating point and took about 1.4 ns per time constant to recover. Every mismatch sample then read a
+   quadrature error near 6° with the I edges about 7 ps apart. The split is now 20 mV, which still sets the
+   latches, and the samples at tt spread from 1.6 to 3.8°.
+
+Figures of a dead array
+   At ss_hot and ss_cold no bottom plate switched, the VDDA power was zero or slightly negative, and the
+   ``tx_phases`` post stopped on the efficiency, so no row had a figure there. A code whose array draws no VDDA
+   power now prints 0% with a message, and a quarter under 5% of VDDA counts as dead in ``phases_ok``.
+   ``lo_mismatch`` prints the worst possible deviation (180°) when the leaves miss pulses.
+
 Repeated time stamps
    At eight digits a 390 ns ``lo_startup`` record repeated time stamps at ss_hot, ss_cold and ff_cold, and the
    waveform reader refused the file, so the row had no figure there. Every bench now writes twelve digits.
+
+Wire loads of the LO blocks
+   The first cut carried estimated wire loads only on the tree, the array, the code lines and OUT. The divider
+   outputs (5 fF), clock inputs (3 fF), converter outputs (4 fF) and pulse outputs (4 fF) now carry them too.
 
 Recorded runs
 -------------
