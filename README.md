@@ -21,22 +21,22 @@ T1..T4[31:0] ──────────────────────�
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), made by `.ci/run` in a fresh clone of
-commit 64aca86, which runs `signoff run signoff/gayal_quad.toml`, with the benches named in the first column.
+commit 9eca321, which runs `signoff run signoff/gayal_quad.toml`, with the benches named in the first column.
 Limits are the specification's.
 
 | Figure (bench) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Good phases of eight (tx_phases) | at least 8 | 8 | 0 | 0 | 8 |
-| Output power, least of eight phases (tx_phases) | at least 0 dBm | 1.27 dBm | no output | no output | 2.81 dBm |
-| Array efficiency, least of eight phases (tx_phases) | at least 30% | 39.5% | no output | no output | 42.2% |
+| Output power, least of eight phases (tx_phases) | at least 0 dBm | 1.32 dBm | no output | no output | 2.81 dBm |
+| Array efficiency, least of eight phases (tx_phases) | at least 30% | 39.8% | no output | no output | 42.3% |
 | Output-phase error (tx_phases) | at most 5° | 2.0° | no output | no output | 1.2° |
 | AM-PM to 12 dB back-off (tx_backoff) | at most 8° | 7.8° | no output | no output | 4.0° |
-| Total supply power at full code (tx_phases) | at most 40 mW, tt | 39.2 mW | | | 50.4 mW |
-| LO quadrature error, mean + 3σ of 20 samples (lo_mismatch) | at most 5° | 5.9° | no pulses | no pulses | 3.9° |
-| Leaf overlap of adjacent pulses, 20 samples (lo_mismatch) | 5 to 15 ps (plan) | 4.1 to 32.5 ps | no pulses | no pulses | 1.3 to 24.3 ps |
-| Array efficiency at 6 dB back-off (tx_backoff, stretch) | at least 20% | 19.5% | no output | no output | 22.5% |
-| Deepest dip of a shared slice at 315° (tx_phases) | | 36 mV | | | 30 mV |
-| LO lock after supply, enable or clock (lo_startup) | at most 100 ns | 11.2 ns | 17.0 ns | 19.1 ns | 8.0 ns |
+| Total supply power at full code (tx_phases) | at most 40 mW, tt | 39.3 mW | | | 50.5 mW |
+| LO quadrature error, mean + 3σ of 20 samples (lo_mismatch) | at most 5° | 6.1° | no pulses | no pulses | 4.0° |
+| Leaf overlap of adjacent pulses, 20 samples (lo_mismatch) | 5 to 15 ps (plan) | 2.1 to 31.6 ps | no pulses | no pulses | 6.4 to 24.3 ps |
+| Array efficiency at 6 dB back-off (tx_backoff, stretch) | at least 20% | 19.7% | no output | no output | 22.5% |
+| Deepest dip of a shared slice at 315° (tx_phases) | | 37 mV | | | 30 mV |
+| LO lock after supply, enable or clock (lo_startup) | at most 100 ns | 11.4 ns | 17.5 ns | 20.8 ns | 8.0 ns |
 
 The whole circuit works at tt and ff_cold. At ss_hot and ss_cold the 25% LO pulses do not survive the
 eight-stage LO tree, so no bottom plate switches and every figure of the transmitter is missed there. The LO
