@@ -186,7 +186,8 @@ These runs are not part of CI. Each was made on the schematic with the developme
      - lost
      -
 
-``make review_unrotated CORNER=tt`` ran ``tx_phases`` (schematic, whole circuit) on a copy whose array has
+``make review_unrotated CORNER=tt`` on commit 89d80db, before the LO wire loads were added, ran ``tx_phases``
+(schematic, whole circuit) on a copy whose array has
 quarter p on NAND4 stack position p - 1 in every slice. Its phase error was 10.7°, against 2.0° with the
 rotated order in the same bench at tt, and its output power spread from 0.84 to 4.75 dBm against 1.27 to
 4.44 dBm. The rotation stays.
