@@ -19,7 +19,7 @@ xmp1 nand CLOCK VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2   $ equal edges with th
 xmp2 nand EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u           $ static, holds nand high while disabled
 
 * buffer into the eight mixer clock inputs of the group
-xmn3 Y nand VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2         $ fanout 3 into 14 um of mixer gates and the line
+xmn3 Y nand VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2         $ fanout 2 into 9 um of mixer gates and the line
 xmp3 Y nand VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2         $ equal edges at tt
 
 * Estimated wire load

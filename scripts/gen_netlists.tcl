@@ -100,7 +100,7 @@ proc write_top {path name ports supply} {
         puts $out "xtree_$clock $clock [join $leaves] $tree VSS lo_tree"
     }
     puts $out ""
-    puts $out "* quarter pulses beside each group"
+    puts $out "* group clock gates beside each group of four slices"
     for {set g 0} {$g < 8} {incr g} {
         puts $out "xpulse$g li_$g lib_$g lq_$g lqb_$g EN p1_$g p2_$g p3_$g p4_$g $pulse VSS pulse25"
     }

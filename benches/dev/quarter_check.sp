@@ -1,206 +1,0 @@
-quarter check
-.include corner.inc
-.include $ROOT/cells/slice.spice
-.include $ROOT/cells/pulse25.spice
-
-* Carrier, clocks and load
-.param period=409.836p edge=40p
-.param cu={cap_carea*4.4*4.4 + 40e-18*4*4.4}
-.param lser=4.6n rser={2*3.14159265*2.44e9*lser/15}
-.csparam vdd={vdd} vdda={vdda}
-
-* Output network with the other 31 units to ground
-.subckt check_load OUT
-crest OUT 0 {31*cu}
-cpad OUT 0 50f
-lser OUT mid {lser}
-rser mid load {rser}
-rload load 0 50
-.ends check_load
-
-* Estimated drawn wiring of one slice
-.subckt slice_wires BOTTOM DRIVE SELECT
-cbottom BOTTOM 0 3f
-cdrive DRIVE 0 2f
-cselect SELECT 0 1f
-.ends slice_wires
-
-* 50% clocks rising at the starts of quarters 1 to 4, quarter 1 centred on 4 periods
-vli li 0 pulse(0 {vdd} {1*period - period/8 - edge/2} {edge} {edge} {period/2 - edge} {period})
-vlq lq 0 pulse(0 {vdd} {1.25*period - period/8 - edge/2} {edge} {edge} {period/2 - edge} {period})
-vlib lib 0 pulse(0 {vdd} {1.5*period - period/8 - edge/2} {edge} {edge} {period/2 - edge} {period})
-vlqb lqb 0 pulse(0 {vdd} {1.75*period - period/8 - edge/2} {edge} {edge} {period/2 - edge} {period})
-vhi hi 0 {vdd}
-
-* Two groups on their own supply, each clock line with its drawn wiring
-vgate vgate 0 {vdd}
-xga li lib lq lqb hi pa1 pa2 pa3 pa4 vgate 0 pulse25
-xgb li lib lq lqb hi pb1 pb2 pb3 pb4 vgate 0 pulse25
-cla1 pa1 0 10f
-cla2 pa2 0 10f
-cla3 pa3 0 10f
-cla4 pa4 0 10f
-clb1 pb1 0 10f
-clb2 pb2 0 10f
-clb3 pb3 0 10f
-clb4 pb4 0 10f
-
-* Group a, one slice on in each quarter alone
-vdd1 vdd1 0 {vdd}
-vdda1 vdda1 0 {vdda}
-xq1 pa1 pa2 pa3 pa4 hi 0 0 0 out1 vdd1 vdda1 0 slice
-xl1 out1 check_load
-xw1 xq1.bottom xq1.drive xq1.select slice_wires
-vdd2 vdd2 0 {vdd}
-xq2 pa1 pa2 pa3 pa4 0 hi 0 0 out2 vdd2 vdda1 0 slice
-xl2 out2 check_load
-xw2 xq2.bottom xq2.drive xq2.select slice_wires
-vdd3 vdd3 0 {vdd}
-xq3 pa1 pa2 pa3 pa4 0 0 hi 0 out3 vdd3 vdda1 0 slice
-xl3 out3 check_load
-xw3 xq3.bottom xq3.drive xq3.select slice_wires
-vdd4 vdd4 0 {vdd}
-xq4 pa1 pa2 pa3 pa4 0 0 0 hi out4 vdd4 vdda1 0 slice
-xl4 out4 check_load
-xw4 xq4.bottom xq4.drive xq4.select slice_wires
-
-* Group b, one slice on in each pair of adjacent quarters, named by its first quarter
-vdds1 vdds1 0 {vdd}
-vddas vddas 0 {vdda}
-xs1 pb1 pb2 pb3 pb4 hi hi 0 0 outs1 vdds1 vddas 0 slice
-xls1 outs1 check_load
-xws1 xs1.bottom xs1.drive xs1.select slice_wires
-vdds2 vdds2 0 {vdd}
-xs2 pb1 pb2 pb3 pb4 0 hi hi 0 outs2 vdds2 vddas 0 slice
-xls2 outs2 check_load
-xws2 xs2.bottom xs2.drive xs2.select slice_wires
-vdds3 vdds3 0 {vdd}
-xs3 pb1 pb2 pb3 pb4 0 0 hi hi outs3 vdds3 vddas 0 slice
-xls3 outs3 check_load
-xws3 xs3.bottom xs3.drive xs3.select slice_wires
-vdds4 vdds4 0 {vdd}
-xs4 pb1 pb2 pb3 pb4 hi 0 0 hi outs4 vdds4 vddas 0 slice
-xls4 outs4 check_load
-xws4 xs4.bottom xs4.drive xs4.select slice_wires
-
-.options method=gear reltol=1e-4
-.tran 0.5p {7*period}
-.save v(pa1) v(pa2) v(pa3) v(pa4) v(pb1) v(pb2) v(pb3) v(pb4)
-+ v(xq1.bottom) v(xq2.bottom) v(xq3.bottom) v(xq4.bottom) v(xq1.select) v(xs1.select)
-+ v(xq1.istart) v(xq1.istopb) v(xs1.istart) v(xs1.qstart) v(xs1.istopb) v(xs1.qstopb) v(xq1.drive) v(xs1.drive) v(xq1.drive1) v(xq1.drive2)
-+ v(xs1.bottom) v(xs2.bottom) v(xs3.bottom) v(xs4.bottom)
-+ i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vdds1) i(vdds2) i(vdds3) i(vdds4) i(vgate) i(vdda1) i(vddas)
-
-.control
-run
-let t = 409.836e-12
-let vh = vdd/2
-let va = vdda/2
-let from = 5*t - 0.3*t
-let start = 5*t - 0.125*t
-let stop = start + t
-
-* Clock rising edges at the slice inputs
-meas tran c1 when v(pa1)=$&vh rise=1 td=$&from
-meas tran c2 when v(pa2)=$&vh rise=1 td=c1
-meas tran c3 when v(pa3)=$&vh rise=1 td=c2
-meas tran c4 when v(pa4)=$&vh rise=1 td=c3
-meas tran c5 when v(pa1)=$&vh rise=1 td=c4
-meas tran c1d when v(pa1)=$&vh fall=1 td=c1
-let duty_pct = (c1d - c1)/t*100
-print duty_pct
-
-* On-arc and delay of a slice on in one quarter
-echo "one quarter"
-let q1_ps = (c2 - c1)*1e12
-let q2_ps = (c3 - c2)*1e12
-let q3_ps = (c4 - c3)*1e12
-let q4_ps = (c5 - c4)*1e12
-foreach q 1 2 3 4
-  meas tran peak_$q max v(xq{$q}.bottom) from=$&start to=$&stop
-  let peak{$q}_v = peak_$q
-  meas tran rise_$q when v(xq{$q}.bottom)=$&va rise=1 td=$&from
-  meas tran fall_$q when v(xq{$q}.bottom)=$&va fall=1 td=rise_$q
-  let arc{$q}_ps = (fall_$q - rise_$q)*1e12
-  let arc_error{$q}_ps = arc{$q}_ps - q{$q}_ps
-  print peak{$q}_v arc{$q}_ps arc_error{$q}_ps
-end
-let on1_ps = (rise_1 - c1)*1e12
-let on2_ps = (rise_2 - c2)*1e12
-let on3_ps = (rise_3 - c3)*1e12
-let on4_ps = (rise_4 - c4)*1e12
-print on1_ps on2_ps on3_ps on4_ps
-let arcs = vector(4)
-let arcs[0] = arc1_ps
-let arcs[1] = arc2_ps
-let arcs[2] = arc3_ps
-let arcs[3] = arc4_ps
-let arc_mean_ps = mean(arcs)
-let arc_spread_ps = maximum(arcs) - minimum(arcs)
-print arc_mean_ps arc_spread_ps
-
-* Bottom-plate edges
-let level_low = 0.1*vdda
-let level_high = 0.9*vdda
-meas tran rise_time trig v(xq1.bottom) val=$&level_low rise=1 td=$&from targ v(xq1.bottom) val=$&level_high rise=1 td=$&from
-let plate_rise_ps = rise_time*1e12
-print plate_rise_ps
-
-* Two adjacent quarters, arc and handover dip
-echo "two quarters"
-foreach q 1 2 3 4
-  meas tran srise_$q when v(xs{$q}.bottom)=$&va rise=1 td=$&from
-  meas tran sfall_$q when v(xs{$q}.bottom)=$&va fall=1 td=srise_$q
-  let dip_from = srise_$q + 60e-12
-  let dip_to = sfall_$q - 60e-12
-  meas tran smin_$q min v(xs{$q}.bottom) from=$&dip_from to=$&dip_to
-  let dip{$q}_mv = (vdda - smin_$q)*1e3
-  let sarc{$q}_ps = (sfall_$q - srise_$q)*1e12
-  print dip{$q}_mv sarc{$q}_ps
-end
-let son1_ps = (srise_1 - c1)*1e12
-let son2_ps = (srise_2 - c2)*1e12
-let son3_ps = (srise_3 - c3)*1e12
-let son4_ps = (srise_4 - c4)*1e12
-print son1_ps son2_ps son3_ps son4_ps
-
-* Widths along the chain
-echo "chain"
-meas tran sel_rise when v(xq1.select)=$&vh rise=1 td=$&from
-meas tran sel_fall when v(xq1.select)=$&vh fall=1 td=sel_rise
-meas tran d1_fall when v(xq1.drive1)=$&vh fall=1 td=sel_rise
-meas tran d1_rise when v(xq1.drive1)=$&vh rise=1 td=d1_fall
-meas tran d2_rise when v(xq1.drive2)=$&vh rise=1 td=sel_rise
-meas tran d2_fall when v(xq1.drive2)=$&vh fall=1 td=d2_rise
-meas tran drv_fall when v(xq1.drive)=$&vh fall=1 td=sel_rise
-meas tran drv_rise when v(xq1.drive)=$&vh rise=1 td=drv_fall
-meas tran ssel_rise when v(xs1.select)=$&vh rise=1 td=$&from
-meas tran ssel_fall when v(xs1.select)=$&vh fall=1 td=ssel_rise
-meas tran ist_rise when v(xq1.istart)=$&vh rise=1 td=$&from
-meas tran isb_fall when v(xq1.istopb)=$&vh fall=1 td=ist_rise
-meas tran sel_peak max v(xq1.select) from=$&from to=$&stop
-meas tran d1_min min v(xq1.drive1) from=$&from to=$&stop
-meas tran d2_peak max v(xq1.drive2) from=$&from to=$&stop
-let select_width_ps = (sel_fall - sel_rise)*1e12
-let drive1_width_ps = (d1_rise - d1_fall)*1e12
-let drive2_width_ps = (d2_fall - d2_rise)*1e12
-let drive_width_ps = (drv_rise - drv_fall)*1e12
-let select_two_ps = (ssel_fall - ssel_rise)*1e12
-let overlap_ps = (isb_fall - ist_rise)*1e12 - q1_ps
-let select_delay_ps = (sel_rise - ist_rise)*1e12
-print select_width_ps drive1_width_ps drive2_width_ps drive_width_ps select_two_ps overlap_ps select_delay_ps
-
-* Supply power
-foreach q 1 2 3 4
-  meas tran qdd_$q integ i(vdd{$q}) from=$&start to=$&stop
-  meas tran qdds_$q integ i(vdds{$q}) from=$&start to=$&stop
-end
-meas tran qgate integ i(vgate) from=$&start to=$&stop
-meas tran qdda integ i(vdda1) from=$&start to=$&stop
-let vdd_one_quarter_uw = -(qdd_1 + qdd_2 + qdd_3 + qdd_4)/4*vdd/t*1e6
-let vdd_two_quarters_uw = -(qdds_1 + qdds_2 + qdds_3 + qdds_4)/4*vdd/t*1e6
-let gates_per_group_uw = -qgate*vdd/t/2*1e6
-let vdda_per_slice_uw = -qdda*vdda/t/4*1e6
-print vdd_one_quarter_uw vdd_two_quarters_uw gates_per_group_uw vdda_per_slice_uw
-.endc
-.end
