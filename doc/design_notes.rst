@@ -203,11 +203,12 @@ Overlap at the mixer inputs
 Local pulse forming
 -------------------
 
-The trees now carry the four 50% clocks and one ``pulse25`` beside each group of four slices forms the
-quarters, so no 25% pulse passes a tree. The pulse must still pass the slice's own chain (mixer, two combiner
-levels, drivers, switch), and that chain loses it at ss_hot and ss_cold. Each attempt below was run on the
-schematic with ``benches/dev/slice_check.sp`` (on-arc error is the mean bottom-plate arc less the pulse width
-at the mixer input, with a 12 ps overlap).
+The trees carry the four 50% clocks, so no 25% pulse passes a tree. In the second plan one ``pulse25``
+beside each group of four slices formed the quarters, and the pulse still had to pass the slice's own chain
+(mixer, two combiner levels, drivers, switch). That chain lost it at ss_hot and ss_cold. The first attempts
+below were run on the schematic with the earlier ``benches/dev/slice_check.sp`` of commit 185f199, which fed
+ideal quarter pulses (on-arc error is the mean bottom-plate arc less the pulse width at the mixer input, with
+a 12 ps overlap).
 
 Slice chain, first-guess sizes
    Arcs of 49 to 90 ps at tt (mean error -51 ps), and position 3 never switched. The leading edge was slower
@@ -239,8 +240,49 @@ Why sizing cannot close the slow corners
    ss_hot). At ss_hot 113 ps comes out at 104 ps after six stages, 106 ps at 84 ps, and 91 ps is lost after
    four. The slice has eight stages after the pulse gate, three of them stacked gates, and its logic edges
    take 56 to 62 ps at ss_hot, as long as the pulse. The slow corners need the 25% pulse formed at the last
-   stage before the switch from two wide signals carried through matched paths. That changes the plan, so it
-   waits for a design review, and the rows stay open in ``signoff/pending``.
+   stage before the switch from two wide signals carried through matched paths. That changed the plan, as the
+   next entries describe.
+
+Quarters formed in the slice
+   The slow corners were closed by a change of the plan, reviewed before any layout (third round in the
+   design review). The phase lines now carry the four 50% clocks, gated with EN in ``pulse25``, and each
+   slice forms its own quarters. Two 2:1 muxes select the start and stop clocks of the slice's I quarter,
+   and two more those of its Q quarter. The stop clock passes one inverter, a NAND2 forms each quarter, and
+   a NAND2 merges the two, so the quarter passes three driver stages and the switch after it is formed
+   instead of eight. Each attempt below is ``benches/dev/slice_check.sp`` (schematic, group clock gates on
+   ideal 50% clocks, eight mixer inputs on each line). The arc is the bottom-plate arc of a slice on in one
+   quarter at half of VDDA, the two-quarter arc that of a slice on in two adjacent quarters, and the
+   overlap is the delay from a start clock rising to the stop inverter falling at the quarter gate inputs.
+
+Quarter gate as one AOI22 (attempt 1)
+   One AOI22 formed both quarters. The one-quarter arc was 139.7 ps at tt, 106.2 ps at ss_hot and 125.0 ps
+   at ff_cold, so the pulse lived at ss_hot. The review found that its pull-up meets the other quarter's
+   pair in a state that depends on the code class, so a diagonal arc ends a few picoseconds earlier than an
+   axis arc and converter duty returns into the phase. It was replaced by a NAND2 for each quarter and a
+   merging NAND2.
+
+NAND2 quarter gates with equal edges (attempt 2)
+   With equal edges at tt the select pulse was 102.4 ps at tt, and the arc 91.5 ps. At ss_hot and ss_cold
+   the select node peaked at 0.78 V and the pulse died again, because the three driver stages take about
+   40 ps off a quarter at ss_hot.
+
+Widened quarter gates (attempt 3)
+   The start stack of the quarter NAND2 and the pull-up of the merging NAND2 were made stronger than the
+   devices that end the pulse. Seven sizings gave one-quarter arcs from 126 to 258 ps at tt. The sizing in use
+   gives 138.5 ps at tt, 133.8 ps at ss_hot, 141.8 ps at ss_cold and 125.4 ps at ff_cold, with two-quarter
+   arcs of 241.5, 270.8 and 274.2 ps at tt, ss_hot and ss_cold and 227.4 ps at ff_cold. The mixers and the
+   second mux level were made smaller at the same time, because a 50% clock needs no fast edge, and a slice
+   on in one quarter draws 442 µW from VDD at tt. A stronger stop inverter cut the overlap by only 3 to 6 ps,
+   and at ss_hot it lost the pulse (select 125.6 ps, drive 56.9 ps), so it was not kept.
+
+On-arc budget
+   The overlap is 35.3 ps at tt, 56.5 ps at ss_hot and 23.6 ps at ff_cold, outside the plan's 5 to 20 ps, and
+   the arc is 36 ps (tt) to 39 ps (ss_cold) longer than a quarter, against a budget of a quarter plus the
+   overlap within 10 ps. The overlap is one inverter delay behind a slow mux edge, and each attempt to
+   shorten it narrowed the ss_hot pulse towards the point where the drivers lose it. The arcs of the four
+   quarters agree within 0.03 ps in the schematic. A longer arc lifts the axis codes above the diagonal ones
+   and is followed by the model, which takes its on-arc from the slice run. The budget stays open in
+   ``signoff/pending``.
 
 Axis against diagonal phase
    The phase deviations alternate between the axis codes (+3.5 deg) and the diagonal codes (-3.3 to -3.8

@@ -162,3 +162,72 @@ cases through it.
      - minor
      - Run-time table updated to about 150 CPU minutes.
      - ``.ci/run`` prints its own elapsed time.
+
+Third round: quarters formed in the slice
+-----------------------------------------
+
+The second plan still lost the quarter at ss_hot and ss_cold, in the eight stages between the pulse gate and
+the switch. The plan then moved the forming into each slice. The phase lines carry the four 50% clocks gated
+with EN, each slice selects the start and stop clocks of its I and Q quarters in four 2:1 muxes, inverts the
+stop clocks, and forms the quarter right before its driver. The combiner rotation was dropped, because every
+mux and gate is symmetric in its own stacks. One reviewer who had no part in the design worked cases through
+the change with only the specification, the plan and the change in hand, before the array was redrawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - 45 deg full code at ss. With one AOI22 for both quarters, the pull-up that ends a diagonal arc meets
+       the other quarter's pair with both devices on, and the axis arc with one, so diagonal arcs end 2 to
+       5 ps early and converter duty returns into the phase.
+     - serious
+     - A NAND2 forms each quarter and a NAND2 merges the two, so every arc edge meets the same partner
+       states in every code class.
+     - The slice development bench (``benches/dev/slice_check.sp``) at the four corners, which prints the
+       arcs of one-quarter and two-quarter slices, with the clock duty set by its parameter ``duty``, and row
+       ``phase_error`` at every corner.
+   * - 21
+     - A mismatch sample at ss_cold. The arc edges now pass each slice's own muxes, stop inverter and quarter
+       gate, which ``lo_mismatch`` does not carry, so about 0.6 deg of slice mismatch is never sampled.
+     - serious
+     - *Open.* The row ``lo_quadrature_mismatch`` is defined on the leaf edges and stays so. A mismatch run of
+       the slice's forming gates, to bound their share of the phase error, has not been made.
+     - Nothing yet. The item stands in ``signoff/pending``.
+   * - 22
+     - ss_hot, 0 deg full code. The formed quarter may still narrow to nothing in the driver.
+     - serious
+     - The slice was run at every corner before the redraw, and the forming gates were widened until the
+       quarter survived there (design notes, quarters formed in the slice).
+     - ``slice_check.sp`` at the four corners prints the plate peak and arc, and rows ``output_power`` and
+       ``array_efficiency`` at ss_hot and ss_cold.
+   * - 23
+     - The extracted slice. Without the rotation, a wiring difference between the quarters' paths adds up
+       over the array, and a 50% line beside its complement couples at a time set by the duty.
+     - minor
+     - I and Q halves drawn alike, the group's lines in the order PH1 to PH4 between grounded shields.
+     - ``on_arc_q1_ps`` to ``on_arc_q4_ps`` and ``on_arc_spread_ps`` in ``tx_phases`` on the extracted array,
+       and row ``phase_error``.
+   * - 24
+     - Diagonal full code at tt. Four mux chains switch in a slice on in two quarters, about 3.5 mW more.
+     - minor
+     - Smaller mixers and second mux levels, and tree leaves sized for the lighter load of a group clock gate.
+     - Row ``supply_power``, and ``make power_split`` recorded in the design notes.
+   * - 25
+     - A CI run. The slice grows from about 38 to about 80 transistors, which slows every whole-circuit bench.
+     - minor
+     - *Open.* The run-time table is not re-costed, and CI stays over the 30 minute aim.
+     - ``.ci/run`` prints its elapsed time.
+   * - 26
+     - Names. ``pulse25`` no longer forms a pulse, the overlap can no longer be seen on the phase lines, and the
+       one-slice model run was defined for a pulse input.
+     - minor
+     - The overlap is the delay from a start clock rising to the stop inverter falling at the quarter gate
+       inputs. ``lo_mismatch`` prints the clock duty of the lines instead, and builds the quarters from
+       rising edges. The model run drives the slices through the group clock gates. The block keeps its name.
+     - ``slice_check.sp`` prints the overlap, ``lo_mismatch`` prints ``duty_min_pct`` and ``duty_max_pct``.

@@ -215,6 +215,10 @@ let conv_lq_ps = (r_lq - r_li - t/4)*1e12
 let conv_lib_ps = (r_lib - r_li - t/2)*1e12
 let conv_lqb_ps = (r_lqb - r_li - 3*t/4)*1e12
 echo "duty_li_pct = $&duty_li_pct"
+meas tran r_line when v(p1_0)=$&vh rise=1 td=$&start
+meas tran f_line when v(p1_0)=$&vh fall=1 td=$&r_line
+let duty_line_pct = (f_line - r_line)/t*100
+echo "duty_line_pct = $&duty_line_pct"
 echo "conv_spacing_ps = $&conv_lq_ps $&conv_lib_ps $&conv_lqb_ps"
 
 * every phase line held low after the enable drops

@@ -90,7 +90,7 @@ xws4 xs4.bottom xs4.drive xs4.select slice_wires
 .tran 0.5p {7*period}
 .save v(pa1) v(pa2) v(pa3) v(pa4) v(pb1) v(pb2) v(pb3) v(pb4)
 + v(out1) v(xq1.bottom) v(xq2.bottom) v(xq3.bottom) v(xq4.bottom) v(xq1.select) v(xs1.select)
-+ v(xq1.istart) v(xq1.istopb) v(xs1.istart) v(xs1.qstart) v(xs1.istopb) v(xs1.qstopb) v(xq1.drive) v(xs1.drive) v(xq1.drive1) v(xq1.drive2)
++ v(xq1.istart) v(xq1.istopb) v(xs1.istart) v(xs1.qstart) v(xs1.istopb) v(xs1.qstopb) v(xq1.drive) v(xq2.drive) v(xs1.drive) v(xq1.drive1) v(xq1.drive2)
 + v(xs1.bottom) v(xs2.bottom) v(xs3.bottom) v(xs4.bottom)
 + i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vdds1) i(vdds2) i(vdds3) i(vdds4) i(vgate) i(vdda1) i(vdda2) i(vddas)
 
@@ -192,6 +192,17 @@ let select_two_ps = (ssel_fall - ssel_rise)*1e12
 let overlap_ps = (isb_fall - ist_rise)*1e12 - q1_ps
 let select_delay_ps = (sel_rise - ist_rise)*1e12
 print select_width_ps drive1_width_ps drive2_width_ps drive_width_ps select_two_ps overlap_ps select_delay_ps
+
+* Edges of a two-quarter slice against one-quarter slices with the same start or end clock, at the switch
+* gates
+meas tran q1_on when v(xq1.drive)=$&vh fall=1 td=$&from
+meas tran s1_on when v(xs1.drive)=$&vh fall=1 td=$&from
+meas tran q2_on when v(xq2.drive)=$&vh fall=1 td=q1_on
+meas tran q2_off when v(xq2.drive)=$&vh rise=1 td=q2_on
+meas tran s1_off when v(xs1.drive)=$&vh rise=1 td=s1_on
+let start_offset_ps = (s1_on - q1_on)*1e12
+let end_offset_ps = (s1_off - q2_off)*1e12
+print start_offset_ps end_offset_ps
 
 * VDDA charge per rising edge of a slice on in quarter 1, split into unit capacitor and the rest
 let before = rise_1 - 60e-12
