@@ -60,6 +60,7 @@ set track 0.2
 set track_pitch 0.61
 set spine 2.0
 set margin 0.1
+set strip_min 0.36
 set spread 0.5
 
 # Gate channels between facing rows
@@ -76,7 +77,6 @@ set line_clear 0.75
 # Mixer columns of 2.1 um, each with its middle-node line, output line, code line and phase stub.
 # The middle-node line and the phase stub keep 0.6 um from the output line.
 set column_width 2.1
-set half [expr {4 * $column_width}]
 proc mid_x {j} { expr {$::column_width * $j + 0.21} }
 proc out_x {j} { expr {$::column_width * $j + 1.05} }
 proc input_x {j} { expr {$::column_width * $j + 1.56} }
@@ -129,6 +129,10 @@ foreach key [array names instances] {
         }
         lappend drawn "$subckt $name"
     }
+
+    # Keep fingers on the 10 nm grid, which the generator rounds to
+    set wf [expr {$w / $nf}]
+    if {abs($wf * 100 - round($wf * 100)) > 1e-6} { error "slice_array: $key has fingers of $wf um, off the 10 nm grid" }
 }
 
 # Check that every device of the slice has an entry
@@ -232,8 +236,15 @@ proc mos {name type wf nf cx edge pads {conn 1}} {
     set gates {}
     for {set i 0} {$i < $nf} {incr i} { lappend gates [expr {$ax + 0.15 + $pitch * ($i + 0.5)}] }
     set inset [expr {$dogbone ? 0.045 : 0.07}]
-    return [dict create strips $strips gates $gates y0 $ay0 y1 $ay1 pad $pad \
-        strip_low [expr {$ay0 + $inset}] strip_high [expr {$ay1 - $inset}]]
+    set low [expr {$ay0 + $inset}]
+    set high [expr {$ay1 - $inset}]
+
+    # Lengthen short strips away from the pads for the minimum Metal1 area
+    if {$high - $low < $::strip_min} {
+        if {$topc} { set low [expr {$high - $::strip_min}] } else { set high [expr {$low + $::strip_min}] }
+        foreach x $strips { vline metal1 $x $low $high 0.26 }
+    }
+    return [dict create strips $strips gates $gates y0 $ay0 y1 $ay1 pad $pad strip_low $low strip_high $high]
 }
 
 # Place a device of the table with its own fingers
@@ -343,81 +354,85 @@ foreach key {quarter_ps quarter_pp merge_p drv3_p sw_n sw_p} {
 
 # Stack the mixer rows: code NMOS, code PMOS, VDD rail, phase PMOS, phase NMOS
 set vss_a0 0.3
-set vss_a1 [expr {$vss_a0 + $rail}]
-set mix_nc_top [expr {$vss_a1 + $clear + [finger_width mix_nc]}]
-set mix_pc_bot [expr {$mix_nc_top + $gap_code}]
-set mix_pc_top [expr {$mix_pc_bot + [finger_width mix_pc]}]
-set vdd_a0 [expr {$mix_pc_top + $clear}]
-set vdd_a1 [expr {$vdd_a0 + $rail}]
-set mix_ps_top [expr {$vdd_a1 + $clear + [finger_width mix_ps]}]
-set mix_ns_bot [expr {$mix_ps_top + $gap_phase}]
-set mix_ns_top [expr {$mix_ns_bot + [finger_width mix_ns]}]
-set code_y [expr {$mix_nc_top + 0.22}]
-set phase_y [expr {$mix_ns_bot - 0.22}]
+set vss_a1 [snap [expr {$vss_a0 + $rail}]]
+set mix_nc_top [snap [expr {$vss_a1 + $clear + [finger_width mix_nc]}]]
+set mix_pc_bot [snap [expr {$mix_nc_top + $gap_code}]]
+set mix_pc_top [snap [expr {$mix_pc_bot + [finger_width mix_pc]}]]
+set vdd_a0 [snap [expr {$mix_pc_top + $clear}]]
+set vdd_a1 [snap [expr {$vdd_a0 + $rail}]]
+set mix_ps_top [snap [expr {$vdd_a1 + $clear + [finger_width mix_ps]}]]
+set mix_ns_bot [snap [expr {$mix_ps_top + $gap_phase}]]
+set mix_ns_top [snap [expr {$mix_ns_bot + [finger_width mix_ns]}]]
+set code_y [snap [expr {$mix_nc_top + 0.22}]]
+set phase_y [snap [expr {$mix_ns_bot - 0.22}]]
 
 # The middle-node bars of the phase NMOS clear its output vias
 set out_shift 0.03
-set mid_bot [expr {$mix_ns_bot + [finger_width mix_ns] / 2 + $out_shift + 0.145 + 0.19}]
-set mid_y [expr {$mid_bot + 0.13}]
-set vdd_b0 [expr {max($mid_bot + 0.26 + 0.25, $mix_ns_top + 0.31 + 0.19)}]
-set vdd_b1 [expr {$vdd_b0 + $rail}]
+set mid_bot [snap [expr {max($mix_ns_bot + [finger_width mix_ns] / 2 + $out_shift + 0.145 + 0.19,
+    $mix_ns_bot + 0.07 + max([finger_width mix_ns] - 0.14, $strip_min) + 0.19)}]]
+set mid_y [snap [expr {$mid_bot + 0.13}]]
+set vdd_b0 [snap [expr {max($mid_bot + 0.26 + 0.25, $mix_ns_top + 0.31 + 0.19)}]]
+set vdd_b1 [snap [expr {$vdd_b0 + $rail}]]
 
 # The phase bus lies on Metal3 over the mixer rows, which use no Metal3, centred on the phase gate
 # pads so that every stub crosses all four lines
-set bus0 [expr {$phase_y - 2.5 * $track_pitch - $track / 2}]
-set bus_top [expr {$bus0 + 5 * $track_pitch + $track}]
+set bus0 [snap [expr {$phase_y - 2.5 * $track_pitch - $track / 2}]]
+set bus_top [snap [expr {$bus0 + 5 * $track_pitch + $track}]]
 
 # Stack the combiner rows
-set pair_p_top [expr {max($vdd_b1 + $clear + [finger_width pair_p], $bus_top + 0.2)}]
-set pair_n_bot [expr {$pair_p_top + $gap_pair}]
-set pair_n_top [expr {$pair_n_bot + [finger_width pair_n]}]
-set vss_b0 [expr {$pair_n_top + $clear}]
-set vss_b1 [expr {$vss_b0 + $rail}]
+set pair_p_top [snap [expr {max($vdd_b1 + $clear + [finger_width pair_p], $bus_top + 0.2)}]]
+set pair_n_bot [snap [expr {$pair_p_top + $gap_pair}]]
+set pair_n_top [snap [expr {$pair_n_bot + [finger_width pair_n]}]]
+set vss_b0 [snap [expr {$pair_n_top + $clear}]]
+set vss_b1 [snap [expr {$vss_b0 + $rail}]]
 
 # Stack the quarter and merge rows, with room for the middle-node bars under the NMOS stacks
-set logic_n_top [expr {max($vss_b1 + $clear + [widest stop_n], $vss_b1 + 0.81 + [widest quarter_n merge_n])}]
+set logic_n_top [snap [expr {max($vss_b1 + $clear + [widest stop_n], $vss_b1 + 0.81 + [widest quarter_n merge_n])}]]
 proc logic_line {i} { expr {$::logic_n_top + $::line_clear + $i * $::line_pitch} }
-set logic_p_bot [expr {[logic_line 3] + $line_clear}]
-set logic_p_top [expr {$logic_p_bot + [widest stop_p quarter_ps quarter_pp merge_p]}]
-set vdd_c0 [expr {$logic_p_top + $clear}]
-set vdd_c1 [expr {$vdd_c0 + $rail}]
+set logic_p_bot [snap [expr {[logic_line 3] + $line_clear}]]
+set logic_p_top [snap [expr {$logic_p_bot + [widest stop_p quarter_ps quarter_pp merge_p]}]]
+set vdd_c0 [snap [expr {$logic_p_top + $clear}]]
+set vdd_c1 [snap [expr {$vdd_c0 + $rail}]]
 
 # Stack the driver rows
-set drv_p_top [expr {$vdd_c1 + $clear + [widest drv1_p drv2_p drv3_p]}]
-set drv_n_bot [expr {$drv_p_top + $gap_drive}]
-set drv_n_top [expr {$drv_n_bot + [widest drv1_n drv2_n drv3_n]}]
-set drive_gate_y [expr {($drv_p_top + $drv_n_bot) / 2}]
+set drv_p_top [snap [expr {$vdd_c1 + $clear + [widest drv1_p drv2_p drv3_p]}]]
+set drv_n_bot [snap [expr {$drv_p_top + $gap_drive}]]
+set drv_n_top [snap [expr {$drv_n_bot + [widest drv1_n drv2_n drv3_n]}]]
+set drive_gate_y [snap [expr {($drv_p_top + $drv_n_bot) / 2}]]
 
 # Stack the switch and the capacitor
-set vss_s0 [expr {$drv_n_top + $clear}]
-set vss_s1 [expr {$vss_s0 + $strap}]
-set sw_n_bot [expr {$vss_s1 + $clear}]
-set sw_n_top [expr {$sw_n_bot + [finger_width sw_n]}]
-set sw_p_bot [expr {$sw_n_top + $gap}]
-set sw_p_top [expr {$sw_p_bot + [finger_width sw_p]}]
-set vdda_s0 [expr {$sw_p_top + $clear}]
-set vdda_s1 [expr {$vdda_s0 + $strap}]
-set stack_y [expr {$vdda_s1 + 0.5}]
-set plate_half [expr {[lindex $size(unit_cap) 1] / 2.0 + 0.6}]
-set cap_y [expr {$stack_y + 1.4 + $plate_half}]
-set top_plate_half [expr {[lindex $size(unit_cap) 1] / 2.0 - 0.2}]
-set height [expr {$cap_y + $plate_half + 0.5}]
+set vss_s0 [snap [expr {$drv_n_top + $clear}]]
+set vss_s1 [snap [expr {$vss_s0 + $strap}]]
+set sw_n_bot [snap [expr {$vss_s1 + $clear}]]
+set sw_n_top [snap [expr {$sw_n_bot + [finger_width sw_n]}]]
+set sw_p_bot [snap [expr {$sw_n_top + $gap}]]
+set sw_p_top [snap [expr {$sw_p_bot + [finger_width sw_p]}]]
+set vdda_s0 [snap [expr {$sw_p_top + $clear}]]
+set vdda_s1 [snap [expr {$vdda_s0 + $strap}]]
+set stack_y [snap [expr {$vdda_s1 + 0.5}]]
+set plate_half [snap [expr {[lindex $size(unit_cap) 1] / 2.0 + 0.6}]]
+set cap_y [snap [expr {$stack_y + 1.4 + $plate_half}]]
+set top_plate_half [snap [expr {[lindex $size(unit_cap) 1] / 2.0 - 0.2}]]
+set height [snap [expr {$cap_y + $plate_half + 0.5}]]
+
+# Keep the axis where a fifth mixer column would have its middle-node line. A grounded line there
+# gives the last phase stub of each half the same neighbour at the same distance as the others.
+set centre [mid_x 4]
 
 # Place the quarter row of the I half from the axis outwards, in the coordinates of the half: the
 # merge NMOS straddles the axis, then the quarter gate, its stop PMOS and the stop inverter
-set merge_n_x $half
 set merge_p_offset [expr {max(2 * [finger_pitch [finger_width merge_n]], $spread / 2 + [span_of merge_p] / 2)}]
-set quarter_x [expr {min($half - [span_of merge_n 4] / 2 - $spread - [span_of quarter_n 2] / 2,
-    $half - $merge_p_offset - [span_of merge_p] / 2 - $spread - [span_of quarter_ps] / 2)}]
+set quarter_x [expr {min($centre - [span_of merge_n 4] / 2 - $spread - [span_of quarter_n 2] / 2,
+    $centre - $merge_p_offset - [span_of merge_p] / 2 - $spread - [span_of quarter_ps] / 2)}]
 set quarter_stop_x [expr {$quarter_x - [span_of quarter_ps] / 2 - $spread - [span_of quarter_pp] / 2}]
 set stop_span [expr {max([span_of stop_n], [span_of stop_p])}]
 set stop_x [expr {min($quarter_stop_x - [span_of quarter_pp] / 2 - $spread - $stop_span / 2,
     $quarter_x - [span_of quarter_n 2] / 2 - $spread - $stop_span / 2)}]
 
 # Widen the slice when the quarter row needs more than the mixer columns
-set margin [expr {max($margin, $spread / 2 - ($stop_x - $stop_span / 2))}]
-set pitch [expr {2 * ($half + $margin)}]
-set axis [expr {$half + $margin}]
+set margin [snap [expr {max($margin, $spread / 2 - ($stop_x - $stop_span / 2))}]]
+set pitch [expr {2 * ($centre + $margin)}]
+set axis [expr {$centre + $margin}]
 puts [format "slice_array: pitch %.2f um, slice height %.2f um" $pitch $height]
 
 # Well spans
@@ -651,6 +666,11 @@ ptap_rail 0 $pitch $vss_b0 $vss_b1
 ntap_rail 0 $pitch $vdd_c0 $vdd_c1
 foreach span [list $well_mix $well_pair $well_drive] { rect nwell 0 [lindex $span 0] $pitch [lindex $span 1] }
 straps 0 $pitch
+
+# Ground the line between the two last phase stubs on the VDD rail below them
+set y [expr {($vdd_a0 + $vdd_a1) / 2}]
+vline metal2 $axis $y [expr {[phase_track 4] + 0.15}]
+via via1 $axis $y 0.29 0.29
 
 # Draw the merge gate on the axis. The NMOS stacks share one diffusion, two fingers a device
 # (Q I I Q I Q Q I), and each PMOS stands over the NMOS gates of its own input.
