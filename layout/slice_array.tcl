@@ -298,6 +298,9 @@ proc ntap_rail {x0 x1 y0 y1} {
     rect metal1 $x0 $y0 $x1 $y1
 }
 
+# Height of the gate pad centres from the Activ edge
+proc pad_offset {key} { expr {[finger_width $key] < 0.3 ? 0.245 : 0.22} }
+
 proc fingers {key} { lindex $::size($key) 2 }
 proc finger_width {key} { expr {[lindex $::size($key) 0] / double([lindex $::size($key) 2])} }
 proc widest {args} { tcl::mathfunc::max {*}[lmap key $args {finger_width $key}] }
@@ -363,12 +366,13 @@ set vdd_a1 [snap [expr {$vdd_a0 + $rail}]]
 set mix_ps_top [snap [expr {$vdd_a1 + $clear + [finger_width mix_ps]}]]
 set mix_ns_bot [snap [expr {$mix_ps_top + $gap_phase}]]
 set mix_ns_top [snap [expr {$mix_ns_bot + [finger_width mix_ns]}]]
-set code_y [snap [expr {$mix_nc_top + 0.22}]]
-set phase_y [snap [expr {$mix_ns_bot - 0.22}]]
+set code_y [snap [expr {$mix_nc_top + [pad_offset mix_nc]}]]
+set phase_y [snap [expr {$mix_ns_bot - [pad_offset mix_ns]}]]
 
 # The middle-node bars of the phase NMOS clear its output vias
 set out_shift 0.03
-set mid_bot [snap [expr {max($mix_ns_bot + [finger_width mix_ns] / 2 + $out_shift + 0.145 + 0.19,
+set out_y [snap [expr {$mix_ns_bot + max([finger_width mix_ns] / 2 + $out_shift, 0.2)}]]
+set mid_bot [snap [expr {max($out_y + 0.145 + 0.19,
     $mix_ns_bot + 0.07 + max([finger_width mix_ns] - 0.14, $strip_min) + 0.19)}]]
 set mid_y [snap [expr {$mid_bot + 0.13}]]
 set vdd_b0 [snap [expr {max($mid_bot + 0.26 + 0.25, $mix_ns_top + 0.31 + 0.19)}]]
@@ -526,9 +530,10 @@ for {set j 0} {$j < 4} {incr j} {
     via via1 $xm $mid_y 0.29 0.26
 
     # Join the three drains on the output line and carry it up to the pair
-    set y0 [drain_via $pc 0 0.04]
-    drain_via $ps 1
-    drain_via $ns 1 $out_shift
+    set y0 [low_drain_y $pc]
+    via via1 [strip $pc 0] $y0 0.32 0.29
+    via via1 $xo [high_drain_y $ps] 0.32 0.29
+    via via1 $xo $out_y 0.32 0.29
     vline metal2 $xo [expr {$y0 - 0.145}] [expr {$pair_p_top + 0.22}]
 }
 
@@ -541,8 +546,8 @@ foreach {first second y} [list 0 2 $code_a_y 1 3 $code_b_y] {
 # Draw the second mux level. Each PMOS pair shares one diffusion (A A B B), and the two
 # half-width NMOS stacks share one diffusion with one finger a device (B A B A), so the two
 # stacks meet on their common output strip.
-set pair_pad_p [expr {$pair_p_top + 0.22}]
-set pair_pad_n [expr {$pair_n_bot - 0.22}]
+set pair_pad_p [expr {$pair_p_top + [pad_offset pair_p]}]
+set pair_pad_n [expr {$pair_n_bot - [pad_offset pair_n]}]
 set pair_via [expr {$pair_p_top + 0.2}]
 set pair_cross [expr {$pair_pad_n - 0.43}]
 set start_y [logic_line 1]
@@ -611,7 +616,7 @@ via via1 $stop_x $y1 0.32 0.29
 vline metal2 $stop_x [expr {$y0 - 0.145}] [expr {$y1 + 0.145}] 0.26
 
 # Bring the stop clock over on Metal3 to the inverter's gate link
-hline metal3 $start_y $link_x [lindex $pair_out 0]
+hline metal3 $start_y $link_x [lindex $pair_out 0] 0.29
 via_stack $link_x $start_y
 
 # Draw the quarter gate: one NMOS stack in one diffusion (B A A B) and two PMOS beside each other
