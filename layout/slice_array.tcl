@@ -188,15 +188,17 @@ proc label_at {name layer x y} {
     port make
 }
 
-# The generator draws fingers under 0.3 um as dogbones at a wider pitch
+# The generator draws fingers under 0.3 um as dogbones at a wider pitch, with contact heads of
+# 0.3 um that push the gate pads out
 proc finger_pitch {wf} { expr {$wf < 0.3 ? 0.57 : 0.51} }
+proc dogbone {wf} { expr {$wf < 0.3 ? (0.3 - $wf) / 2 : 0.0} }
 
 # Place a transistor of nf fingers of width wf by its centre and the Activ edge that faces its
 # gate channel, and return the strip and gate positions, the ends of its Metal1 strips and the
 # height of its gate pads. With conn 0 every finger keeps a gate pad of its own.
 proc mos {name type wf nf cx edge pads {conn 1}} {
     set pitch [finger_pitch $wf]
-    set dogbone [expr {$wf < 0.3 ? 0.025 : 0.0}]
+    set dogbone [dogbone $wf]
     set wa [expr {0.30 + $pitch * $nf}]
     set ax [expr {$cx - $wa / 2}]
     if {$pads eq "top"} {
@@ -213,10 +215,10 @@ proc mos {name type wf nf cx edge pads {conn 1}} {
     # Offset the box by the generator's margins, measured on its output
     if {$type eq "nmos"} {
         set bx $ax
-        set by [expr {$ay0 - ($topc ? 0.18 : 0.37)}]
+        set by [expr {$ay0 - ($topc ? 0.18 : 0.37 + $dogbone)}]
     } else {
         set bx [expr {$ax - 0.31}]
-        set by [expr {$ay0 - ($topc ? 0.31 : 0.37)}]
+        set by [expr {$ay0 - ($topc ? 0.31 : 0.37) - $dogbone}]
     }
     box [snap $bx]um [snap $by]um [snap $bx]um [snap $by]um
     set cg [expr {$nf > 1 && $conn ? 1 : 0}]
@@ -235,7 +237,7 @@ proc mos {name type wf nf cx edge pads {conn 1}} {
     for {set i 0} {$i <= $nf} {incr i} { lappend strips [expr {$ax + 0.15 + $pitch * $i}] }
     set gates {}
     for {set i 0} {$i < $nf} {incr i} { lappend gates [expr {$ax + 0.15 + $pitch * ($i + 0.5)}] }
-    set inset [expr {$dogbone ? 0.045 : 0.07}]
+    set inset [expr {$wf < 0.3 ? ($wf - 0.16) / 2 : 0.07}]
     set low [expr {$ay0 + $inset}]
     set high [expr {$ay1 - $inset}]
 
@@ -299,7 +301,7 @@ proc ntap_rail {x0 x1 y0 y1} {
 }
 
 # Height of the gate pad centres from the Activ edge
-proc pad_offset {key} { expr {[finger_width $key] < 0.3 ? 0.245 : 0.22} }
+proc pad_offset {key} { expr {0.22 + [dogbone [finger_width $key]]} }
 
 proc fingers {key} { lindex $::size($key) 2 }
 proc finger_width {key} { expr {[lindex $::size($key) 0] / double([lindex $::size($key) 2])} }
