@@ -300,6 +300,9 @@ proc ntap_rail {x0 x1 y0 y1} {
     rect metal1 $x0 $y0 $x1 $y1
 }
 
+# Reach of the generator's NWell past the Activ edge of a row
+proc well_reach {args} { expr {0.31 + [tcl::mathfunc::max {*}[lmap key $args {dogbone [finger_width $key]}]]} }
+
 # Height of the gate pad centres from the Activ edge
 proc pad_offset {key} { expr {0.22 + [dogbone [finger_width $key]]} }
 
@@ -442,9 +445,10 @@ set axis [expr {$centre + $margin}]
 puts [format "slice_array: pitch %.2f um, slice height %.2f um" $pitch $height]
 
 # Well spans
-set well_mix [list [expr {$mix_pc_bot - 0.31}] [expr {$mix_ps_top + 0.31}]]
-set well_pair [list [expr {$vdd_b0 - 0.19}] [expr {$pair_p_top + 0.31}]]
-set well_drive [list [expr {$logic_p_bot - 0.31}] [expr {$drv_p_top + 0.31}]]
+set well_mix [list [expr {$mix_pc_bot - [well_reach mix_pc]}] [expr {$mix_ps_top + [well_reach mix_ps]}]]
+set well_pair [list [expr {$vdd_b0 - 0.19}] [expr {$pair_p_top + [well_reach pair_p]}]]
+set well_drive [list [expr {$logic_p_bot - [well_reach stop_p quarter_ps quarter_pp merge_p]}] \
+    [expr {$drv_p_top + [well_reach drv1_p drv2_p drv3_p]}]]
 
 # Track heights, a grounded shield on tracks 0 and 5 and quarter p on track p
 proc track_y {i} { expr {$::bus0 + $i * $::track_pitch + $::track / 2} }
