@@ -237,7 +237,7 @@ proc mos {name type wf nf cx edge pads {conn 1}} {
     for {set i 0} {$i <= $nf} {incr i} { lappend strips [expr {$ax + 0.15 + $pitch * $i}] }
     set gates {}
     for {set i 0} {$i < $nf} {incr i} { lappend gates [expr {$ax + 0.15 + $pitch * ($i + 0.5)}] }
-    set inset [expr {$wf < 0.3 ? ($wf - 0.16) / 2 : 0.07}]
+    set inset [strip_inset $wf]
     set low [expr {$ay0 + $inset}]
     set high [expr {$ay1 - $inset}]
 
@@ -298,6 +298,15 @@ proc ntap_rail {x0 x1 y0 y1} {
     rect nsd $x0 [expr {$y0 + 0.05}] $x1 [expr {$y1 - 0.05}]
     rect nsc [expr {$x0 + 0.12}] [expr {$y0 + 0.15}] [expr {$x1 - 0.12}] [expr {$y1 - 0.15}]
     rect metal1 $x0 $y0 $x1 $y1
+}
+
+# Depth of a row from its pad edge to the next rail, which clears the Activ and the lengthened strips
+proc strip_inset {wf} { expr {$wf < 0.3 ? ($wf - 0.16) / 2 : 0.07} }
+proc row_depth {args} {
+    tcl::mathfunc::max {*}[lmap key $args {
+        set wf [finger_width $key]
+        expr {max($wf + $::clear, max($wf - [strip_inset $wf], [strip_inset $wf] + $::strip_min) + 0.18)}
+    }]
 }
 
 # Reach of the generator's NWell past the Activ edge of a row
@@ -363,12 +372,11 @@ foreach key {quarter_ps quarter_pp merge_p drv3_p sw_n sw_p} {
 # Stack the mixer rows: code NMOS, code PMOS, VDD rail, phase PMOS, phase NMOS
 set vss_a0 0.3
 set vss_a1 [snap [expr {$vss_a0 + $rail}]]
-set mix_nc_top [snap [expr {$vss_a1 + $clear + [finger_width mix_nc]}]]
+set mix_nc_top [snap [expr {$vss_a1 + [row_depth mix_nc]}]]
 set mix_pc_bot [snap [expr {$mix_nc_top + $gap_code}]]
-set mix_pc_top [snap [expr {$mix_pc_bot + [finger_width mix_pc]}]]
-set vdd_a0 [snap [expr {$mix_pc_top + $clear}]]
+set vdd_a0 [snap [expr {$mix_pc_bot + [row_depth mix_pc]}]]
 set vdd_a1 [snap [expr {$vdd_a0 + $rail}]]
-set mix_ps_top [snap [expr {$vdd_a1 + $clear + [finger_width mix_ps]}]]
+set mix_ps_top [snap [expr {$vdd_a1 + [row_depth mix_ps]}]]
 set mix_ns_bot [snap [expr {$mix_ps_top + $gap_phase}]]
 set mix_ns_top [snap [expr {$mix_ns_bot + [finger_width mix_ns]}]]
 set code_y [snap [expr {$mix_nc_top + [pad_offset mix_nc]}]]
@@ -389,28 +397,25 @@ set bus0 [snap [expr {$phase_y - 2.5 * $track_pitch - $track / 2}]]
 set bus_top [snap [expr {$bus0 + 5 * $track_pitch + $track}]]
 
 # Stack the combiner rows
-set pair_p_top [snap [expr {max($vdd_b1 + $clear + [finger_width pair_p], $bus_top + 0.2)}]]
+set pair_p_top [snap [expr {max($vdd_b1 + [row_depth pair_p], $bus_top + 0.2)}]]
 set pair_n_bot [snap [expr {$pair_p_top + $gap_pair}]]
-set pair_n_top [snap [expr {$pair_n_bot + [finger_width pair_n]}]]
-set vss_b0 [snap [expr {$pair_n_top + $clear}]]
+set vss_b0 [snap [expr {$pair_n_bot + [row_depth pair_n]}]]
 set vss_b1 [snap [expr {$vss_b0 + $rail}]]
 
 # Stack the quarter and merge rows, with room for the middle-node bars under the NMOS stacks
-set logic_n_top [snap [expr {max($vss_b1 + $clear + [widest stop_n], $vss_b1 + 0.81 + [widest quarter_n merge_n])}]]
+set logic_n_top [snap [expr {max($vss_b1 + [row_depth stop_n], $vss_b1 + 0.81 + [widest quarter_n merge_n])}]]
 proc logic_line {i} { expr {$::logic_n_top + $::line_clear + $i * $::line_pitch} }
 set logic_p_bot [snap [expr {[logic_line 3] + $line_clear}]]
-set logic_p_top [snap [expr {$logic_p_bot + [widest stop_p quarter_ps quarter_pp merge_p]}]]
-set vdd_c0 [snap [expr {$logic_p_top + $clear}]]
+set vdd_c0 [snap [expr {$logic_p_bot + [row_depth stop_p quarter_ps quarter_pp merge_p]}]]
 set vdd_c1 [snap [expr {$vdd_c0 + $rail}]]
 
 # Stack the driver rows
-set drv_p_top [snap [expr {$vdd_c1 + $clear + [widest drv1_p drv2_p drv3_p]}]]
+set drv_p_top [snap [expr {$vdd_c1 + [row_depth drv1_p drv2_p drv3_p]}]]
 set drv_n_bot [snap [expr {$drv_p_top + $gap_drive}]]
-set drv_n_top [snap [expr {$drv_n_bot + [widest drv1_n drv2_n drv3_n]}]]
 set drive_gate_y [snap [expr {($drv_p_top + $drv_n_bot) / 2}]]
 
 # Stack the switch and the capacitor
-set vss_s0 [snap [expr {$drv_n_top + $clear}]]
+set vss_s0 [snap [expr {$drv_n_bot + [row_depth drv1_n drv2_n drv3_n]}]]
 set vss_s1 [snap [expr {$vss_s0 + $strap}]]
 set sw_n_bot [snap [expr {$vss_s1 + $clear}]]
 set sw_n_top [snap [expr {$sw_n_bot + [finger_width sw_n]}]]
@@ -527,7 +532,7 @@ for {set j 0} {$j < 4} {incr j} {
     vline metal2 $xs [expr {[phase_track 1] - 0.15}] [expr {[phase_track 4] + 0.15}]
 
     # Run the middle node from the code NMOS drain up to the phase NMOS sources
-    set ym [expr {[dict get $nc y0] + 0.25}]
+    set ym [expr {min([dict get $nc y0] + 0.25, [dict get $nc y1] - 0.2)}]
     via via1 $xo $ym 0.26 0.29
     hline metal2 $ym [expr {$xm - 0.1}] [expr {$xo + 0.13}] 0.29
     vline metal2 $xm $ym [expr {$mid_y + 0.145}]
