@@ -343,8 +343,12 @@ proc via_stack {x y} {
 }
 
 # Join the middle nodes of a stack below its diffusion, between the source ties
-proc stack_bar {dev first second} {
-    set y1 [expr {[dict get $dev y0] - 0.3}]
+proc stack_gap {key} {
+    set wf [finger_width $key]
+    expr {max(0.3, 0.18 + $::strip_min + [strip_inset $wf] - $wf)}
+}
+proc stack_bar {dev key first second} {
+    set y1 [expr {[dict get $dev y0] - [stack_gap $key]}]
     set y0 [expr {$y1 - 0.26}]
     foreach i [list $first $second] { vline metal1 [strip $dev $i] $y0 [dict get $dev strip_low] 0.26 }
     hline metal1 [expr {$y0 + 0.13}] [expr {[strip $dev $first] - 0.13}] [expr {[strip $dev $second] + 0.13}] 0.26
@@ -403,7 +407,8 @@ set vss_b0 [snap [expr {$pair_n_bot + [row_depth pair_n]}]]
 set vss_b1 [snap [expr {$vss_b0 + $rail}]]
 
 # Stack the quarter and merge rows, with room for the middle-node bars under the NMOS stacks
-set logic_n_top [snap [expr {max($vss_b1 + [row_depth stop_n], $vss_b1 + 0.81 + [widest quarter_n merge_n])}]]
+set logic_n_top [snap [expr {max($vss_b1 + [row_depth stop_n],
+    [tcl::mathfunc::max {*}[lmap key {quarter_n merge_n} {expr {$vss_b1 + 0.51 + [stack_gap $key] + [finger_width $key]}}]])}]]
 proc logic_line {i} { expr {$::logic_n_top + $::line_clear + $i * $::line_pitch} }
 set logic_p_bot [snap [expr {[logic_line 3] + $line_clear}]]
 set vdd_c0 [snap [expr {$logic_p_bot + [row_depth stop_p quarter_ps quarter_pp merge_p]}]]
@@ -635,7 +640,7 @@ set qn [mos quarter_n nmos [finger_width quarter_n] 4 $quarter_x $logic_n_top to
 set qs [device quarter_ps quarter_ps pmos $quarter_x $logic_p_bot bottom]
 set qp [device quarter_pp quarter_pp pmos $quarter_stop_x $logic_p_bot bottom]
 foreach i {0 4} { tie $qn $i $vss_b1 }
-stack_bar $qn 1 3
+stack_bar $qn quarter_n 1 3
 foreach dev [list $qs $qp] key {quarter_ps quarter_pp} {
     for {set i 0} {$i <= [fingers $key]} {incr i 2} { tie $dev $i $vdd_c0 }
 }
@@ -696,8 +701,8 @@ set mn [mos merge_n nmos [finger_width merge_n] 8 $axis $logic_n_top top 0]
 set mi [device merge_pi merge_p pmos [expr {$axis - $merge_p_offset}] $logic_p_bot bottom]
 set mq [device merge_pq merge_p pmos [expr {$axis + $merge_p_offset}] $logic_p_bot bottom]
 foreach i {0 4 8} { tie $mn $i $vss_b1 }
-stack_bar $mn 1 3
-stack_bar $mn 5 7
+stack_bar $mn merge_n 1 3
+stack_bar $mn merge_n 5 7
 foreach dev [list $mi $mq] {
     for {set i 0} {$i <= [fingers merge_p]} {incr i 2} { tie $dev $i $vdd_c0 }
 }
