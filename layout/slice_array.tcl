@@ -130,9 +130,10 @@ foreach key [array names instances] {
         lappend drawn "$subckt $name"
     }
 
-    # Keep fingers on the 10 nm grid, which the generator rounds to
+    # Keep fingers on the generator's 10 nm grid and above its smallest width
     set wf [expr {$w / $nf}]
     if {abs($wf * 100 - round($wf * 100)) > 1e-6} { error "slice_array: $key has fingers of $wf um, off the 10 nm grid" }
+    if {$key ne "unit_cap" && $wf < 0.15 - 1e-6} { error "slice_array: $key has fingers of $wf um, under the generator's 0.15 um" }
 }
 
 # Check that every device of the slice has an entry
