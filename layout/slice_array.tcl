@@ -435,8 +435,8 @@ set cap_y [snap [expr {$stack_y + 1.4 + $plate_half}]]
 set top_plate_half [snap [expr {[lindex $size(unit_cap) 1] / 2.0 - 0.2}]]
 set height [snap [expr {$cap_y + $plate_half + 0.5}]]
 
-# Keep the axis where a fifth mixer column would have its middle-node line. A grounded line there
-# gives the last phase stub of each half the same neighbour at the same distance as the others.
+# Keep the axis where a fifth mixer column would have its middle-node line. A line on VDD there
+# stands beside the last phase stub of each half as the middle-node lines stand beside the others.
 set centre [mid_x 4]
 
 # Place the quarter row of the I half from the axis outwards, in the coordinates of the half: the
@@ -689,7 +689,7 @@ ntap_rail 0 $pitch $vdd_c0 $vdd_c1
 foreach span [list $well_mix $well_pair $well_drive] { rect nwell 0 [lindex $span 0] $pitch [lindex $span 1] }
 straps 0 $pitch
 
-# Ground the line between the two last phase stubs on the VDD rail below them
+# Tie the line between the two last phase stubs to the VDD rail below them
 set y [expr {($vdd_a0 + $vdd_a1) / 2}]
 vline metal2 $axis $y [expr {[phase_track 4] + 0.15}]
 via via1 $axis $y 0.29 0.29
