@@ -696,7 +696,8 @@ via via1 $axis $y 0.29 0.29
 
 # Draw the merge gate on the axis. The NMOS stacks share one diffusion, two fingers a device
 # (Q I I Q I Q Q I), and each PMOS stands over the NMOS gates of its own input.
-set i_line [logic_line 2]
+set i_line [logic_line 1]
+set quarter_line [logic_line 2]
 set q_line [logic_line 3]
 set mn [mos merge_n nmos [finger_width merge_n] 8 $axis $logic_n_top top 0]
 set mi [device merge_pi merge_p pmos [expr {$axis - $merge_p_offset}] $logic_p_bot bottom]
@@ -708,14 +709,23 @@ foreach dev [list $mi $mq] {
     for {set i 0} {$i <= [fingers merge_p]} {incr i 2} { tie $dev $i $vdd_c0 }
 }
 
-# Bring the I quarter in on its own line and the Q quarter on the line above, each from its
-# Metal3 riser at the same distance from the axis
+# Bring both quarters in on the same line from their Metal3 risers, so each passes its own start
+# line alike, and step them apart at the same distance from the axis: the I quarter down to its
+# line in the merge gate and the Q quarter up to its own.
 set xi [expr {$margin + $quarter_x}]
 set xq [expr {$pitch - $xi}]
-hline metal2 $i_line $xi [expr {[gate $mn 7] + 0.13}] 0.21
-via via2 $xi $i_line
-hline metal2 $q_line [expr {[gate $mn 0] - 0.13}] $xq 0.21
-via via2 $xq $q_line
+set step_i [expr {$margin + [lindex $pair_out 1] + 0.145 + 0.25 + 0.145}]
+set step_q [expr {$pitch - $step_i}]
+hline metal2 $quarter_line $xi $step_i 0.21
+hline metal2 $quarter_line $step_q $xq 0.21
+foreach x [list $xi $xq] { via via2 $x $quarter_line }
+foreach x [list $step_i $step_q] y [list $i_line $q_line] {
+    via via2 $x $quarter_line
+    vline metal3 $x $quarter_line $y
+    via via2 $x $y
+}
+hline metal2 $i_line $step_i [expr {[gate $mn 7] + 0.13}] 0.21
+hline metal2 $q_line [expr {[gate $mn 0] - 0.13}] $step_q 0.21
 
 # Tap the lines from the gates
 pad_bar $mn 1 2
