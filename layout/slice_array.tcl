@@ -439,6 +439,11 @@ set height [snap [expr {$cap_y + $plate_half + 0.5}]]
 # stands beside the last phase stub of each half as the middle-node lines stand beside the others.
 set centre [mid_x 4]
 
+# Keep the I quarter's line in the merge gate clear of the Q half's start line, which ends at the
+# start riser of the mirrored pair
+set start_riser [expr {[out_x 2] + 1.02}]
+set centre [snap [expr {max($centre, $start_riser + 3.5 * [finger_pitch [finger_width merge_n]] + 0.13 + 0.21 + 0.145)}]]
+
 # Place the quarter row of the I half from the axis outwards, in the coordinates of the half: the
 # merge NMOS straddles the axis, then the quarter gate, its stop PMOS and the stop inverter
 set merge_p_offset [expr {max(2 * [finger_pitch [finger_width merge_n]], $spread / 2 + [span_of merge_p] / 2)}]
