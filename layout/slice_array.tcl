@@ -2,19 +2,19 @@
 
 # Device sizes from cells/slice.spice: total width and length in um, fingers
 array set size {
-    mix_ps     {1.0  0.13 2}
+    mix_ps     {0.6  0.13 2}
     mix_pc     {0.3  0.13 1}
-    mix_ns     {0.7  0.13 2}
-    mix_nc     {1.38 0.13 2}
-    pair_p     {1.22 0.13 2}
-    pair_n     {0.59 0.13 1}
+    mix_ns     {0.5  0.13 2}
+    mix_nc     {1.0  0.13 2}
+    pair_p     {0.9  0.13 2}
+    pair_n     {0.45 0.13 1}
     stop_n     {0.8  0.13 2}
     stop_p     {1.6  0.13 2}
-    quarter_ps {0.5  0.13 2}
-    quarter_pp {0.7  0.13 2}
-    quarter_n  {1.6  0.13 2}
-    merge_p    {2.0  0.13 2}
-    merge_n    {0.8  0.13 2}
+    quarter_ps {0.6  0.13 2}
+    quarter_pp {0.9  0.13 2}
+    quarter_n  {1.2  0.13 2}
+    merge_p    {1.6  0.13 2}
+    merge_n    {1.2  0.13 2}
     drv1_n     {0.9  0.13 2}
     drv1_p     {2.1  0.13 2}
     drv2_n     {1.48 0.13 2}
