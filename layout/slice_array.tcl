@@ -606,13 +606,14 @@ foreach k {0 1} {
     pad_via [gate $pn 1] $pair_cross
 
     # Join the PMOS drains and take the output up on Metal3 past the NMOS output strip to the
-    # quarter row
+    # quarter row. Raise the output via of a narrow NMOS, so that its Metal2 pad keeps 0.21 um
+    # from the gate bar at the pad row.
     set yp [middle $pp]
     foreach i {1 3} { via via1 [strip $pp $i] $yp 0.26 0.29 }
     hline metal2 $yp [expr {[strip $pp 1] - 0.13}] [expr {[strip $pp 3] + 0.13}] 0.29
     vline metal2 $cx $yp $pair_via 0.38
     via2_pad $cx $pair_via
-    set yn [expr {[middle $pn] + 0.05}]
+    set yn [expr {max([middle $pn] + 0.05, $pair_pad_n + 0.105 + 0.21 + 0.19)}]
     via via1 $cx $yn 0.26 0.29
     via2_pad $cx $yn
     vline metal3 $cx [expr {$pair_via - 0.145}] [expr {$start_y + 0.1}]
