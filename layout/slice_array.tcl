@@ -115,6 +115,18 @@ proc schematic_devices {path} {
     return $devices
 }
 
+# Split the fingers into on-grid widths, because the generator rounds a finger to 10 nm. Return
+# pairs of finger width and count, the wider fingers first.
+proc finger_split {key} {
+    lassign $::size($key) w l nf
+    set total [expr {round($w * 100)}]
+    if {abs($w * 100 - $total) > 1e-6} { error "slice_array: $key is $w um wide, off the 10 nm grid" }
+    set narrow [expr {$total / $nf}]
+    set wide_count [expr {$total - $narrow * $nf}]
+    if {$wide_count == 0} { return [list [list [expr {$narrow / 100.0}] $nf]] }
+    return [list [list [expr {($narrow + 1) / 100.0}] $wide_count] [list [expr {$narrow / 100.0}] [expr {$nf - $wide_count}]]]
+}
+
 set schematic [schematic_devices [file join [file dirname [info script]] .. cells slice.spice]]
 set drawn {}
 foreach key [array names instances] {
@@ -130,10 +142,19 @@ foreach key [array names instances] {
         lappend drawn "$subckt $name"
     }
 
-    # Keep fingers on the generator's 10 nm grid and above its smallest width
+    # Keep fingers above the generator's smallest width, and split ones off its grid into two
+    # diffusions of even finger counts, which keep the sources on the outer strips
     set wf [expr {$w / $nf}]
-    if {abs($wf * 100 - round($wf * 100)) > 1e-6} { error "slice_array: $key has fingers of $wf um, off the 10 nm grid" }
     if {$key ne "unit_cap" && $wf < 0.15 - 1e-6} { error "slice_array: $key has fingers of $wf um, under the generator's 0.15 um" }
+    set parts [finger_split $key]
+    if {[llength $parts] > 1} {
+        foreach part $parts {
+            lassign $part part_width count
+            if {$count % 2 || $part_width < 0.3 - 1e-6} {
+                error "slice_array: $key has fingers of $wf um, off the 10 nm grid, and no split into even counts of 0.3 um or more"
+            }
+        }
+    }
 }
 
 # Check that every device of the slice has an entry
@@ -250,10 +271,42 @@ proc mos {name type wf nf cx edge pads {conn 1}} {
     return [dict create strips $strips gates $gates y0 $ay0 y1 $ay1 pad $pad strip_low $low strip_high $high]
 }
 
-# Place a device of the table with its own fingers
+# Place a device of the table with its own fingers, and list its source and drain strips
 proc device {name key type cx edge pads {conn 1}} {
-    mos $name $type [finger_width $key] [fingers $key] $cx $edge $pads $conn
+    set parts [finger_split $key]
+    if {[llength $parts] == 1} {
+        set dev [mos $name $type [finger_width $key] [fingers $key] $cx $edge $pads $conn]
+        for {set i 0} {$i <= [fingers $key]} {incr i} {
+            dict lappend dev [expr {$i % 2 ? "drains" : "sources"}] $i
+        }
+        return $dev
+    }
+
+    # Draw the two widths side by side at the smallest Activ space
+    set left [expr {$cx - [span_of $key] / 2}]
+    set dev [dict create strips {} gates {} sources {} drains {} y0 -1e9 y1 1e9 strip_low -1e9 strip_high 1e9]
+    foreach part $parts suffix {a b} {
+        lassign $part wf count
+        set span [expr {0.30 + [finger_pitch $wf] * $count}]
+        set piece [mos $name$suffix $type $wf $count [expr {$left + $span / 2}] $edge $pads $conn]
+        set left [expr {$left + $span + 0.21}]
+        set first [llength [dict get $dev strips]]
+        for {set i 0} {$i <= $count} {incr i} {
+            dict lappend dev [expr {$i % 2 ? "drains" : "sources"}] [expr {$first + $i}]
+        }
+        foreach key {strips gates} { dict set dev $key [concat [dict get $dev $key] [dict get $piece $key]] }
+        foreach key {y0 strip_low} { dict set dev $key [expr {max([dict get $dev $key], [dict get $piece $key])}] }
+        foreach key {y1 strip_high} { dict set dev $key [expr {min([dict get $dev $key], [dict get $piece $key])}] }
+        dict set dev pad [dict get $piece pad]
+    }
+
+    # Join the gate pads of both
+    if {$conn} { pad_bar $dev 0 end }
+    return $dev
 }
+
+proc sources {dev} { dict get $dev sources }
+proc drains {dev} { dict get $dev drains }
 
 proc strip {dev i} { lindex [dict get $dev strips] $i }
 proc gate {dev i} { lindex [dict get $dev gates] $i }
@@ -317,14 +370,16 @@ proc well_reach {args} { expr {0.31 + [tcl::mathfunc::max {*}[lmap key $args {do
 proc pad_offset {key} { expr {0.22 + [dogbone [finger_width $key]]} }
 
 proc fingers {key} { lindex $::size($key) 2 }
-proc finger_width {key} { expr {[lindex $::size($key) 0] / double([lindex $::size($key) 2])} }
+proc finger_width {key} { lindex [finger_split $key] 0 0 }
 proc widest {args} { tcl::mathfunc::max {*}[lmap key $args {finger_width $key}] }
-proc span_of {key {times 1}} { expr {0.30 + [finger_pitch [finger_width $key]] * $times * [fingers $key]} }
+proc span_of {key {times 1}} {
+    expr {0.30 + [finger_pitch [finger_width $key]] * $times * [fingers $key] + 0.51 * ([llength [finger_split $key]] - 1)}
+}
 
 # Join the drain strips of a device on Metal2 at height y
 proc drain_bar {dev y} {
     set xs {}
-    for {set i 1} {$i < [llength [dict get $dev strips]]} {incr i 2} {
+    foreach i [drains $dev] {
         lappend xs [strip $dev $i]
         via via1 [strip $dev $i] $y 0.32 0.29
     }
@@ -372,6 +427,9 @@ foreach {key count} {mix_ps 2 mix_pc 1 mix_ns 2 mix_nc 2 pair_p 2 pair_n 1 stop_
 }
 foreach key {quarter_ps quarter_pp merge_p drv3_p sw_n sw_p} {
     if {[fingers $key] % 2} { error "slice_array: $key needs an even finger count for shared drains" }
+}
+foreach key {pair_p pair_n quarter_n merge_n} {
+    if {[llength [finger_split $key]] > 1} { error "slice_array: $key shares its diffusion and needs fingers on the 10 nm grid" }
 }
 
 # Stack the mixer rows: code NMOS, code PMOS, VDD rail, phase PMOS, phase NMOS
@@ -454,8 +512,13 @@ set stop_span [expr {max([span_of stop_n], [span_of stop_p])}]
 set stop_x [expr {min($quarter_stop_x - [span_of quarter_pp] / 2 - $spread - $stop_span / 2,
     $quarter_x - [span_of quarter_n 2] / 2 - $spread - $stop_span / 2)}]
 
-# Widen the slice when the quarter row needs more than the mixer columns
-set margin [snap [expr {max($margin, $spread / 2 - ($stop_x - $stop_span / 2))}]]
+# Find the left end of the driver row, drawn from the axis leftwards
+set widths [lmap stage {1 2 3} {expr {max([span_of drv${stage}_n], [span_of drv${stage}_p])}}]
+set driver_left [expr {$centre - [finger_pitch [widest drv1_n drv1_p]] + [lindex $widths 0] / 2 + $spread}]
+foreach width $widths { set driver_left [expr {$driver_left - $spread - $width}] }
+
+# Widen the slice when the quarter row or the driver row needs more than the mixer columns
+set margin [snap [expr {max($margin, $spread / 2 - ($stop_x - $stop_span / 2), $spread / 2 - $driver_left)}]]
 set pitch [expr {2 * ($centre + $margin)}]
 set axis [expr {$centre + $margin}]
 puts [format "slice_array: pitch %.2f um, slice height %.2f um" $pitch $height]
@@ -477,8 +540,8 @@ proc switch_row {} {
     set sp [device sw_p0 sw_p pmos $axis $sw_p_bot bottom]
 
     # Tie sources to the straps
-    for {set i 0} {$i <= [fingers sw_n]} {incr i 2} { tie $sn $i $vss_s1 }
-    for {set i 0} {$i <= [fingers sw_p]} {incr i 2} { tie $sp $i $vdda_s0 }
+    foreach i [sources $sn] { tie $sn $i $vss_s1 }
+    foreach i [sources $sp] { tie $sp $i $vdda_s0 }
     return [list $sn $sp]
 }
 
@@ -648,8 +711,8 @@ set qs [device quarter_ps quarter_ps pmos $quarter_x $logic_p_bot bottom]
 set qp [device quarter_pp quarter_pp pmos $quarter_stop_x $logic_p_bot bottom]
 foreach i {0 4} { tie $qn $i $vss_b1 }
 stack_bar $qn quarter_n 1 3
-foreach dev [list $qs $qp] key {quarter_ps quarter_pp} {
-    for {set i 0} {$i <= [fingers $key]} {incr i 2} { tie $dev $i $vdd_c0 }
+foreach dev [list $qs $qp] {
+    foreach i [sources $dev] { tie $dev $i $vdd_c0 }
 }
 
 # Feed the start clock to the inner gates
@@ -712,7 +775,7 @@ foreach i {0 4 8} { tie $mn $i $vss_b1 }
 stack_bar $mn merge_n 1 3
 stack_bar $mn merge_n 5 7
 foreach dev [list $mi $mq] {
-    for {set i 0} {$i <= [fingers merge_p]} {incr i 2} { tie $dev $i $vdd_c0 }
+    foreach i [sources $dev] { tie $dev $i $vdd_c0 }
 }
 
 # Bring both quarters in on the same line from their Metal3 risers, so each passes its own start
@@ -767,8 +830,8 @@ foreach stage {1 2 3} {
     set previous $width
     set dn [device drv${stage}_n drv${stage}_n nmos $x $drv_n_bot bottom]
     set dp [device drv${stage}_p drv${stage}_p pmos $x $drv_p_top top]
-    for {set i 0} {$i <= [fingers drv${stage}_n]} {incr i 2} { tie $dn $i $vss_s0 }
-    for {set i 0} {$i <= [fingers drv${stage}_p]} {incr i 2} { tie $dp $i $vdd_c1 }
+    foreach i [sources $dn] { tie $dn $i $vss_s0 }
+    foreach i [sources $dp] { tie $dp $i $vdd_c1 }
     set link_x [expr {min([strip $dn end], [strip $dp end])}]
     link $link_x $dp $dn
     pad_via $link_x $drive_gate_y
@@ -789,7 +852,7 @@ foreach dn [list $d1n $d2n] dp [list $d1p $d2p] next [list $link2_x $link3_x] {
 set drive_y [expr {($sw_n_top + $sw_p_bot) / 2}]
 set yp [expr {[dict get $d3p strip_low] + 0.145}]
 set drains {}
-for {set i 1} {$i <= [fingers drv3_p]} {incr i 2} { lappend drains [strip $d3p $i] }
+foreach i [drains $d3p] { lappend drains [strip $d3p $i] }
 foreach x $drains { via via1 $x $yp 0.26 0.29 }
 hline metal2 $yp [expr {[lindex $drains 0] - 0.13}] [expr {[lindex $drains end] + 0.13}] 0.29
 drain_via $d3n 1
@@ -805,7 +868,7 @@ via via1 $drv3_x $drive_y 0.26 0.29
 
 # Double every drain strip on Metal2, joined below and above the PMOS
 set drains {}
-for {set i 1} {$i <= [fingers sw_p]} {incr i 2} { lappend drains [strip $sp $i] }
+foreach i [drains $sp] { lappend drains [strip $sp $i] }
 foreach x $drains {
     for {set y [expr {[dict get $sp strip_low] + 0.145}]} {$y < [dict get $sp strip_high] - 0.1} {set y [expr {$y + 0.55}]} {
         via via1 $x $y 0.26 0.29
@@ -835,7 +898,7 @@ lassign [switch_row] sn sp
 
 # Tie drains to their own supply and turn the gates off
 tie $sn 1 $vss_s1
-for {set i 1} {$i <= [fingers sw_p]} {incr i 2} { tie $sp $i $vdda_s0 }
+foreach i [drains $sp] { tie $sp $i $vdda_s0 }
 set side [expr {[strip $sn end] + 0.55}]
 lassign [dict get $sn pad] y0 y1
 rect metal1 [expr {[strip $sn 0] - 0.1}] $y0 [expr {$side + 0.15}] $y1
