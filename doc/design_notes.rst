@@ -284,6 +284,33 @@ On-arc budget
    and is followed by the model, which takes its on-arc from the slice run. The budget stays open in
    ``signoff/pending``.
 
+Phase-line duty
+   The quarter gate needs its stop inverter output high again before the next start edge arrives, and its start
+   input still high when the quarter ends, so the one-quarter arc narrows when the line duty leaves a window
+   around 54%. At ss_hot (``slice_check.sp`` with the clock duty set) the arc was 101.7 ps at a line duty of
+   44.6%, 129.7 ps at 50.4%, 134.3 ps at 55.9% and 108.8 ps at 59.7%. The first group clock gate added 3.7% to
+   the duty of the leaves, which put the lines at 57.2% at ss_hot and 57.3% at tt (``lo_gen.sp``). The gate was
+   resized to add little, and the lines now sit at 53.8% at ss_hot, 49.2% at ss_cold and 55.4% at tt. A weaker
+   start pull-up in the quarter gate moved the window down and lost the pulse at 61.9%, and a stronger stop
+   inverter widened the window but gave 152 ps arcs at tt, so neither was kept.
+
+Slice mismatch
+   ``benches/dev/slice_mismatch.tcl`` runs eight slices on in quarter 1, driven by two group clock gates from
+   ideal clocks, with the kit's mismatch models and ten fixed seeds at ss_cold (schematic). The arc centre of a
+   slice at its switch gate has a sigma of 4.4 ps about the mean of its sample and its width a sigma of 14 ps.
+   Over 32 slices that is about 2.1 deg at three sigma. The run mixes slice and group gate mismatch, and seven
+   of its ten seeds ran before the group gate was resized, so it is an estimate. No row carries it, because
+   ``lo_quadrature_mismatch`` is defined on the leaf edges.
+
+Output power at ss_hot (schematic)
+   With the sizes in use ``tx_phases`` on the schematic gives 2.84 dBm on the axes and -0.05 dBm on the
+   diagonals at ss_hot, 8 phases, 3.39 deg and 40.8%, and 4.34 and 2.13 dBm at tt. The diagonal arcs are about
+   270 ps at ss_hot against 205 ps, because the overlap and the widening that keep the one-quarter pulse alive
+   lengthen them too, and that costs the diagonal about 1.2 dB. Two changes were tried on the schematic at
+   ss_hot. A switch 1.5 times wider with a stronger last driver stage gave -1.63 dBm at 90 deg and 13.5 deg of
+   phase error, and a stronger stop inverter (a shorter overlap) lost the 90 deg code (7 phases, 14.2 deg).
+   In both the quarter 4 pulse came near the point where the driver loses it, so the sizes in use stayed.
+
 Axis against diagonal phase
    The phase deviations alternate between the axis codes (+3.5 deg) and the diagonal codes (-3.3 to -3.8
    deg) in ``tx_phases`` at tt on the extracted array. The array check with ideal phase sources
@@ -451,6 +478,19 @@ Wider quarter pulses (attempt 2 on the tt phase error)
    period at tt. At ss_hot the wider pulse does not revive the array: in the slice transient no bottom plate
    leaves ground.
 
+Redraw for the slice-formed quarters
+   The new slice has about 80 devices against 38, and the pitch grew from 8.4 µm to 17.42 µm (array 595.3 by
+   40.8 µm, ``signoff run signoff/slice_array.toml``). The I half of a slice (two muxes, the stop inverter and
+   the quarter gate) is drawn once as its own cell and placed again mirrored for Q, with the merge gate on the
+   centre line and the driver, switch and capacitor below. Each group's lines run on Metal3 in the order PH1 to
+   PH4 between grounded shields, and carry 27.4 to 27.5 fF each (``signoff extract``). Fingers under 0.3 µm
+   are drawn by the generator as dogbones on a 0.57 µm pitch with their pads further out, which caused 128
+   Metal1 width errors until the script placed them by the generator's own margins. Row heights off the 5 nm
+   grid left NWell notches. With the smaller pair NMOS the via pad of the pair output sat 0.20 µm from the gate
+   bar (128 M2.b errors), and the via moved up. The generator rounds a finger to 10 nm, which failed LVS in a
+   trial, so the script now checks the grid and draws an off-grid device as two diffusions. The spine at OUT
+   carries 43.8 fF to VSS and 5.0 fF to VDDA, against 20.9 fF at the old pitch.
+
 Model, decoder and EVM
 ----------------------
 
@@ -553,7 +593,8 @@ both taken as the RMS voltage from 6 to 12 ns.
 (schematic, whole circuit) on a copy whose array has
 quarter p on NAND4 stack position p - 1 in every slice. Its phase error was 10.7°, against 2.0° with the
 rotated order in the same bench at tt, and its output power spread from 0.84 to 4.75 dBm against 1.27 to
-4.44 dBm. The rotation stays.
+4.44 dBm. The rotation stayed until the third review round, whose slice needs none, and the target and its
+script were then removed.
 
 The slice charge was taken with the first-cut switch (4/11 µm) driven by ideal 112 ps pulses. Its drain share
 (29 to 38%) is the budget that the array efficiency row depends on, against the plan's 3 to 4 fF per µm of

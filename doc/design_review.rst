@@ -30,9 +30,8 @@ stands in ``signoff/pending``.
        position is 6 to 16 ps later, giving 1.3 to 4 deg of phase error at the full codes.
      - serious
      - Quarter p drives NAND4 stack position (p + k) mod 4 in slice k.
-     - Row ``phase_error`` at every corner. ``make review_unrotated CORNER=...`` runs ``tx_phases`` on a copy
-       whose array has every slice in one order, for comparison. Its result is recorded in the design notes.
-       At ss the whole circuit does not run yet, so the ss comparison is open.
+     - Row ``phase_error`` at every corner. The third round replaced the NAND4 by muxes and gates that are
+       symmetric in their own stacks and dropped the rotation (finding 23).
    * - 3
      - ss or ff_cold, converter at 48% duty and 92 ps leaves. An 8 to 10 ps gap at each handover lets the
        NAND4 inputs all be high for 17 to 37 ps, so shared slices dip.
@@ -189,16 +188,20 @@ the change with only the specification, the plan and the change in hand, before 
      - serious
      - A NAND2 forms each quarter and a NAND2 merges the two, so every arc edge meets the same partner
        states in every code class.
-     - The slice development bench (``benches/dev/slice_check.sp``) at the four corners, which prints the
-       arcs of one-quarter and two-quarter slices, with the clock duty set by its parameter ``duty``, and row
-       ``phase_error`` at every corner.
+     - The slice development bench (``benches/dev/slice_check.sp``), which prints when a two-quarter slice
+       turns on and off against one-quarter slices with the same clocks, with the clock duty set by its
+       parameter ``duty``, and row ``phase_error`` at every corner. At tt the edges agree within 1.1 ps. At
+       ss_hot the two-quarter slice starts 14 to 19 ps earlier and ends 12 to 33 ps later, moving with the line
+       duty, because the one-quarter pulse is compressed there (design notes, phase-line duty). This part is
+       *open*.
    * - 21
      - A mismatch sample at ss_cold. The arc edges now pass each slice's own muxes, stop inverter and quarter
        gate, which ``lo_mismatch`` does not carry, so about 0.6 deg of slice mismatch is never sampled.
      - serious
-     - *Open.* The row ``lo_quadrature_mismatch`` is defined on the leaf edges and stays so. A mismatch run of
-       the slice's forming gates, to bound their share of the phase error, has not been made.
-     - Nothing yet. The item stands in ``signoff/pending``.
+     - *Open.* The row ``lo_quadrature_mismatch`` is defined on the leaf edges and stays so.
+     - ``benches/dev/slice_mismatch.tcl`` at ss_cold (schematic, ten seeds) estimates the slices' share at
+       about 2 deg at three sigma (design notes, slice mismatch). No row carries it, and the item stands in
+       ``signoff/pending``.
    * - 22
      - ss_hot, 0 deg full code. The formed quarter may still narrow to nothing in the driver.
      - serious

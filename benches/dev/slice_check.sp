@@ -19,11 +19,38 @@ rser mid load {rser}
 rload load 0 50
 .ends check_load
 
-* Estimated drawn wiring of one slice
-.subckt slice_wires BOTTOM DRIVE SELECT
-cbottom BOTTOM 0 3f
-cdrive DRIVE 0 2f
-cselect SELECT 0 1f
+* Wiring of one slice as extracted from the drawn array (slice 0, signoff extract)
+.subckt slice_wires BOTTOM DRIVE DRIVE2 DRIVE1 SELECT IQUARTER QQUARTER ISTART QSTART ISTOP QSTOP ISTOPB QSTOPB
++ M1 M2 M3 M4 M5 M6 M7 M8 D1 D2 D3 D4 D5 D6 D7 D8
+cbottom BOTTOM 0 5.9f
+cdrive DRIVE 0 4.5f
+cdrive2 DRIVE2 0 2.6f
+cdrive1 DRIVE1 0 2.1f
+cselect SELECT 0 3.6f
+ciq IQUARTER 0 4.6f
+cqq QQUARTER 0 4.6f
+cis ISTART 0 3.1f
+cqs QSTART 0 3.1f
+cip ISTOP 0 2.8f
+cqp QSTOP 0 2.8f
+cib ISTOPB 0 2.7f
+cqb QSTOPB 0 2.7f
+cm1 M1 0 3.1f
+cm2 M2 0 3.1f
+cm3 M3 0 3.1f
+cm4 M4 0 3.1f
+cm5 M5 0 3.1f
+cm6 M6 0 3.1f
+cm7 M7 0 3.1f
+cm8 M8 0 3.1f
+cd1 D1 0 2.1f
+cd2 D2 0 2.1f
+cd3 D3 0 2.1f
+cd4 D4 0 2.1f
+cd5 D5 0 2.1f
+cd6 D6 0 2.1f
+cd7 D7 0 2.1f
+cd8 D8 0 2.1f
 .ends slice_wires
 
 * Clocks rising at the starts of quarters 1 to 4, quarter 1 centred on 4 periods. The duty moves only
@@ -52,39 +79,55 @@ vdd1 vdd1 0 {vdd}
 vdda1 vdda1 0 {vdda}
 xq1 pa1 pa2 pa3 pa4 hi 0 0 0 out1 vdd1 vdda1 0 slice
 xl1 out1 check_load
-xw1 xq1.bottom xq1.drive xq1.select slice_wires
+xw1 xq1.bottom xq1.drive xq1.drive2 xq1.drive1 xq1.select xq1.iquarter xq1.qquarter xq1.istart
++ xq1.qstart xq1.istop xq1.qstop xq1.istopb xq1.qstopb xq1.xistart.mixa xq1.xistart.mixb xq1.xistop.mixa xq1.xistop.mixb xq1.xqstart.mixa xq1.xqstart.mixb xq1.xqstop.mixa
++ xq1.xqstop.mixb xq1.xistart.xmixa.mid xq1.xistart.xmixb.mid xq1.xistop.xmixa.mid xq1.xistop.xmixb.mid xq1.xqstart.xmixa.mid xq1.xqstart.xmixb.mid xq1.xqstop.xmixa.mid xq1.xqstop.xmixb.mid slice_wires
 vdd2 vdd2 0 {vdd}
 vdda2 vdda2 0 {vdda}
 xq2 pa1 pa2 pa3 pa4 0 hi 0 0 out2 vdd2 vdda2 0 slice
 xl2 out2 check_load
-xw2 xq2.bottom xq2.drive xq2.select slice_wires
+xw2 xq2.bottom xq2.drive xq2.drive2 xq2.drive1 xq2.select xq2.iquarter xq2.qquarter xq2.istart
++ xq2.qstart xq2.istop xq2.qstop xq2.istopb xq2.qstopb xq2.xistart.mixa xq2.xistart.mixb xq2.xistop.mixa xq2.xistop.mixb xq2.xqstart.mixa xq2.xqstart.mixb xq2.xqstop.mixa
++ xq2.xqstop.mixb xq2.xistart.xmixa.mid xq2.xistart.xmixb.mid xq2.xistop.xmixa.mid xq2.xistop.xmixb.mid xq2.xqstart.xmixa.mid xq2.xqstart.xmixb.mid xq2.xqstop.xmixa.mid xq2.xqstop.xmixb.mid slice_wires
 vdd3 vdd3 0 {vdd}
 xq3 pa1 pa2 pa3 pa4 0 0 hi 0 out3 vdd3 vdda2 0 slice
 xl3 out3 check_load
-xw3 xq3.bottom xq3.drive xq3.select slice_wires
+xw3 xq3.bottom xq3.drive xq3.drive2 xq3.drive1 xq3.select xq3.iquarter xq3.qquarter xq3.istart
++ xq3.qstart xq3.istop xq3.qstop xq3.istopb xq3.qstopb xq3.xistart.mixa xq3.xistart.mixb xq3.xistop.mixa xq3.xistop.mixb xq3.xqstart.mixa xq3.xqstart.mixb xq3.xqstop.mixa
++ xq3.xqstop.mixb xq3.xistart.xmixa.mid xq3.xistart.xmixb.mid xq3.xistop.xmixa.mid xq3.xistop.xmixb.mid xq3.xqstart.xmixa.mid xq3.xqstart.xmixb.mid xq3.xqstop.xmixa.mid xq3.xqstop.xmixb.mid slice_wires
 vdd4 vdd4 0 {vdd}
 xq4 pa1 pa2 pa3 pa4 0 0 0 hi out4 vdd4 vdda2 0 slice
 xl4 out4 check_load
-xw4 xq4.bottom xq4.drive xq4.select slice_wires
+xw4 xq4.bottom xq4.drive xq4.drive2 xq4.drive1 xq4.select xq4.iquarter xq4.qquarter xq4.istart
++ xq4.qstart xq4.istop xq4.qstop xq4.istopb xq4.qstopb xq4.xistart.mixa xq4.xistart.mixb xq4.xistop.mixa xq4.xistop.mixb xq4.xqstart.mixa xq4.xqstart.mixb xq4.xqstop.mixa
++ xq4.xqstop.mixb xq4.xistart.xmixa.mid xq4.xistart.xmixb.mid xq4.xistop.xmixa.mid xq4.xistop.xmixb.mid xq4.xqstart.xmixa.mid xq4.xqstart.xmixb.mid xq4.xqstop.xmixa.mid xq4.xqstop.xmixb.mid slice_wires
 
 * Group b, one slice on in each pair of adjacent quarters, named by its first quarter
 vdds1 vdds1 0 {vdd}
 vddas vddas 0 {vdda}
 xs1 pb1 pb2 pb3 pb4 hi hi 0 0 outs1 vdds1 vddas 0 slice
 xls1 outs1 check_load
-xws1 xs1.bottom xs1.drive xs1.select slice_wires
+xws1 xs1.bottom xs1.drive xs1.drive2 xs1.drive1 xs1.select xs1.iquarter xs1.qquarter xs1.istart
++ xs1.qstart xs1.istop xs1.qstop xs1.istopb xs1.qstopb xs1.xistart.mixa xs1.xistart.mixb xs1.xistop.mixa xs1.xistop.mixb xs1.xqstart.mixa xs1.xqstart.mixb xs1.xqstop.mixa
++ xs1.xqstop.mixb xs1.xistart.xmixa.mid xs1.xistart.xmixb.mid xs1.xistop.xmixa.mid xs1.xistop.xmixb.mid xs1.xqstart.xmixa.mid xs1.xqstart.xmixb.mid xs1.xqstop.xmixa.mid xs1.xqstop.xmixb.mid slice_wires
 vdds2 vdds2 0 {vdd}
 xs2 pb1 pb2 pb3 pb4 0 hi hi 0 outs2 vdds2 vddas 0 slice
 xls2 outs2 check_load
-xws2 xs2.bottom xs2.drive xs2.select slice_wires
+xws2 xs2.bottom xs2.drive xs2.drive2 xs2.drive1 xs2.select xs2.iquarter xs2.qquarter xs2.istart
++ xs2.qstart xs2.istop xs2.qstop xs2.istopb xs2.qstopb xs2.xistart.mixa xs2.xistart.mixb xs2.xistop.mixa xs2.xistop.mixb xs2.xqstart.mixa xs2.xqstart.mixb xs2.xqstop.mixa
++ xs2.xqstop.mixb xs2.xistart.xmixa.mid xs2.xistart.xmixb.mid xs2.xistop.xmixa.mid xs2.xistop.xmixb.mid xs2.xqstart.xmixa.mid xs2.xqstart.xmixb.mid xs2.xqstop.xmixa.mid xs2.xqstop.xmixb.mid slice_wires
 vdds3 vdds3 0 {vdd}
 xs3 pb1 pb2 pb3 pb4 0 0 hi hi outs3 vdds3 vddas 0 slice
 xls3 outs3 check_load
-xws3 xs3.bottom xs3.drive xs3.select slice_wires
+xws3 xs3.bottom xs3.drive xs3.drive2 xs3.drive1 xs3.select xs3.iquarter xs3.qquarter xs3.istart
++ xs3.qstart xs3.istop xs3.qstop xs3.istopb xs3.qstopb xs3.xistart.mixa xs3.xistart.mixb xs3.xistop.mixa xs3.xistop.mixb xs3.xqstart.mixa xs3.xqstart.mixb xs3.xqstop.mixa
++ xs3.xqstop.mixb xs3.xistart.xmixa.mid xs3.xistart.xmixb.mid xs3.xistop.xmixa.mid xs3.xistop.xmixb.mid xs3.xqstart.xmixa.mid xs3.xqstart.xmixb.mid xs3.xqstop.xmixa.mid xs3.xqstop.xmixb.mid slice_wires
 vdds4 vdds4 0 {vdd}
 xs4 pb1 pb2 pb3 pb4 hi 0 0 hi outs4 vdds4 vddas 0 slice
 xls4 outs4 check_load
-xws4 xs4.bottom xs4.drive xs4.select slice_wires
+xws4 xs4.bottom xs4.drive xs4.drive2 xs4.drive1 xs4.select xs4.iquarter xs4.qquarter xs4.istart
++ xs4.qstart xs4.istop xs4.qstop xs4.istopb xs4.qstopb xs4.xistart.mixa xs4.xistart.mixb xs4.xistop.mixa xs4.xistop.mixb xs4.xqstart.mixa xs4.xqstart.mixb xs4.xqstop.mixa
++ xs4.xqstop.mixb xs4.xistart.xmixa.mid xs4.xistart.xmixb.mid xs4.xistop.xmixa.mid xs4.xistop.xmixb.mid xs4.xqstart.xmixa.mid xs4.xqstart.xmixb.mid xs4.xqstop.xmixa.mid xs4.xqstop.xmixb.mid slice_wires
 
 .options method=gear reltol=1e-4
 .tran 0.5p {7*period}

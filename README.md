@@ -92,7 +92,6 @@ targets whose results are recorded in `doc/design_notes.rst`:
 | `make layout`, `make layout_png` | The slice array GDS in build/layout, and the layout picture in doc/ |
 | `make power_split` | Supply power of each block group at tt, full code on an axis and a diagonal |
 | `make crossed` | The shortest bench of each block at the crossed corners |
-| `make review_unrotated CORNER=...` | `tx_phases` on a copy whose slices all use one combiner order (schematic) |
 | `make no_clock CORNER=...` | The whole circuit with EN high and the clock pins idle (schematic) |
 | `make harmonics RUN=...` | Harmonics at the load for each full code of a `tx_phases` run folder |
 | `make plots BACKOFF=... PHASES=... LABEL=...` | The datasheet curves from `tx_backoff` and `tx_phases` run folders (installs matplotlib in build/venv) |
