@@ -3,7 +3,7 @@
 CONFIG := signoff/gayal_quad.toml
 CORNER ?= tt
 
-.PHONY: all deps netlists test tx_phases bench signoff clean crossed power_split no_clock plots harmonics
+.PHONY: all deps netlists test tx_phases bench signoff clean review_unrotated crossed power_split no_clock plots harmonics
 
 all: netlists test
 
@@ -46,6 +46,10 @@ layout:
 
 layout_png: layout
 	$(PYTHON_EXE) layout/slice_array_png.py build/layout/slice_array.gds doc/slice_array_layout.png
+
+# Design review finding 2: the array with every slice in one combiner order
+review_unrotated: deps netlists
+	bash scripts/review_unrotated.sh $(CORNER)
 
 # Shortest block benches at the crossed corners, outside CI
 crossed: deps netlists

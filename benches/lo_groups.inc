@@ -1,4 +1,4 @@
-* Four clock trees, eight group clock gates, and each phase line loaded by the eight mixers of its group
+* Four clock trees, eight pulse gate groups, and each phase line loaded by its four slice mixers
 * (code input high) and the estimated array wiring
 .include ../cells/slice.spice
 
@@ -50,69 +50,69 @@ xline4_5 p4_5 0 cparasitic c=10f
 xline4_6 p4_6 0 cparasitic c=10f
 xline4_7 p4_7 0 cparasitic c=10f
 
-* Eight mixers a line as one instance of m=8, which loads the line exactly as eight do. Their own
-* mismatch does not reach the line, and each output carries its second mux level.
-xmix1_0 p1_0 vdd mix1_0 vdd 0 slice_nand2 m=8
-xmix1_1 p1_1 vdd mix1_1 vdd 0 slice_nand2 m=8
-xmix1_2 p1_2 vdd mix1_2 vdd 0 slice_nand2 m=8
-xmix1_3 p1_3 vdd mix1_3 vdd 0 slice_nand2 m=8
-xmix1_4 p1_4 vdd mix1_4 vdd 0 slice_nand2 m=8
-xmix1_5 p1_5 vdd mix1_5 vdd 0 slice_nand2 m=8
-xmix1_6 p1_6 vdd mix1_6 vdd 0 slice_nand2 m=8
-xmix1_7 p1_7 vdd mix1_7 vdd 0 slice_nand2 m=8
-xmix2_0 p2_0 vdd mix2_0 vdd 0 slice_nand2 m=8
-xmix2_1 p2_1 vdd mix2_1 vdd 0 slice_nand2 m=8
-xmix2_2 p2_2 vdd mix2_2 vdd 0 slice_nand2 m=8
-xmix2_3 p2_3 vdd mix2_3 vdd 0 slice_nand2 m=8
-xmix2_4 p2_4 vdd mix2_4 vdd 0 slice_nand2 m=8
-xmix2_5 p2_5 vdd mix2_5 vdd 0 slice_nand2 m=8
-xmix2_6 p2_6 vdd mix2_6 vdd 0 slice_nand2 m=8
-xmix2_7 p2_7 vdd mix2_7 vdd 0 slice_nand2 m=8
-xmix3_0 p3_0 vdd mix3_0 vdd 0 slice_nand2 m=8
-xmix3_1 p3_1 vdd mix3_1 vdd 0 slice_nand2 m=8
-xmix3_2 p3_2 vdd mix3_2 vdd 0 slice_nand2 m=8
-xmix3_3 p3_3 vdd mix3_3 vdd 0 slice_nand2 m=8
-xmix3_4 p3_4 vdd mix3_4 vdd 0 slice_nand2 m=8
-xmix3_5 p3_5 vdd mix3_5 vdd 0 slice_nand2 m=8
-xmix3_6 p3_6 vdd mix3_6 vdd 0 slice_nand2 m=8
-xmix3_7 p3_7 vdd mix3_7 vdd 0 slice_nand2 m=8
-xmix4_0 p4_0 vdd mix4_0 vdd 0 slice_nand2 m=8
-xmix4_1 p4_1 vdd mix4_1 vdd 0 slice_nand2 m=8
-xmix4_2 p4_2 vdd mix4_2 vdd 0 slice_nand2 m=8
-xmix4_3 p4_3 vdd mix4_3 vdd 0 slice_nand2 m=8
-xmix4_4 p4_4 vdd mix4_4 vdd 0 slice_nand2 m=8
-xmix4_5 p4_5 vdd mix4_5 vdd 0 slice_nand2 m=8
-xmix4_6 p4_6 vdd mix4_6 vdd 0 slice_nand2 m=8
-xmix4_7 p4_7 vdd mix4_7 vdd 0 slice_nand2 m=8
-xcomb1_0 mix1_0 0 cparasitic c=24f
-xcomb1_1 mix1_1 0 cparasitic c=24f
-xcomb1_2 mix1_2 0 cparasitic c=24f
-xcomb1_3 mix1_3 0 cparasitic c=24f
-xcomb1_4 mix1_4 0 cparasitic c=24f
-xcomb1_5 mix1_5 0 cparasitic c=24f
-xcomb1_6 mix1_6 0 cparasitic c=24f
-xcomb1_7 mix1_7 0 cparasitic c=24f
-xcomb2_0 mix2_0 0 cparasitic c=24f
-xcomb2_1 mix2_1 0 cparasitic c=24f
-xcomb2_2 mix2_2 0 cparasitic c=24f
-xcomb2_3 mix2_3 0 cparasitic c=24f
-xcomb2_4 mix2_4 0 cparasitic c=24f
-xcomb2_5 mix2_5 0 cparasitic c=24f
-xcomb2_6 mix2_6 0 cparasitic c=24f
-xcomb2_7 mix2_7 0 cparasitic c=24f
-xcomb3_0 mix3_0 0 cparasitic c=24f
-xcomb3_1 mix3_1 0 cparasitic c=24f
-xcomb3_2 mix3_2 0 cparasitic c=24f
-xcomb3_3 mix3_3 0 cparasitic c=24f
-xcomb3_4 mix3_4 0 cparasitic c=24f
-xcomb3_5 mix3_5 0 cparasitic c=24f
-xcomb3_6 mix3_6 0 cparasitic c=24f
-xcomb3_7 mix3_7 0 cparasitic c=24f
-xcomb4_0 mix4_0 0 cparasitic c=24f
-xcomb4_1 mix4_1 0 cparasitic c=24f
-xcomb4_2 mix4_2 0 cparasitic c=24f
-xcomb4_3 mix4_3 0 cparasitic c=24f
-xcomb4_4 mix4_4 0 cparasitic c=24f
-xcomb4_5 mix4_5 0 cparasitic c=24f
-xcomb4_6 mix4_6 0 cparasitic c=24f
-xcomb4_7 mix4_7 0 cparasitic c=24f
+* Four mixers a line as one instance of m=4, which loads the line exactly as four do. Their own
+* mismatch does not reach the line, and each output carries its combiner input.
+xmix1_0 p1_0 vdd mix1_0 vdd 0 slice_nand2 m=4
+xmix1_1 p1_1 vdd mix1_1 vdd 0 slice_nand2 m=4
+xmix1_2 p1_2 vdd mix1_2 vdd 0 slice_nand2 m=4
+xmix1_3 p1_3 vdd mix1_3 vdd 0 slice_nand2 m=4
+xmix1_4 p1_4 vdd mix1_4 vdd 0 slice_nand2 m=4
+xmix1_5 p1_5 vdd mix1_5 vdd 0 slice_nand2 m=4
+xmix1_6 p1_6 vdd mix1_6 vdd 0 slice_nand2 m=4
+xmix1_7 p1_7 vdd mix1_7 vdd 0 slice_nand2 m=4
+xmix2_0 p2_0 vdd mix2_0 vdd 0 slice_nand2 m=4
+xmix2_1 p2_1 vdd mix2_1 vdd 0 slice_nand2 m=4
+xmix2_2 p2_2 vdd mix2_2 vdd 0 slice_nand2 m=4
+xmix2_3 p2_3 vdd mix2_3 vdd 0 slice_nand2 m=4
+xmix2_4 p2_4 vdd mix2_4 vdd 0 slice_nand2 m=4
+xmix2_5 p2_5 vdd mix2_5 vdd 0 slice_nand2 m=4
+xmix2_6 p2_6 vdd mix2_6 vdd 0 slice_nand2 m=4
+xmix2_7 p2_7 vdd mix2_7 vdd 0 slice_nand2 m=4
+xmix3_0 p3_0 vdd mix3_0 vdd 0 slice_nand2 m=4
+xmix3_1 p3_1 vdd mix3_1 vdd 0 slice_nand2 m=4
+xmix3_2 p3_2 vdd mix3_2 vdd 0 slice_nand2 m=4
+xmix3_3 p3_3 vdd mix3_3 vdd 0 slice_nand2 m=4
+xmix3_4 p3_4 vdd mix3_4 vdd 0 slice_nand2 m=4
+xmix3_5 p3_5 vdd mix3_5 vdd 0 slice_nand2 m=4
+xmix3_6 p3_6 vdd mix3_6 vdd 0 slice_nand2 m=4
+xmix3_7 p3_7 vdd mix3_7 vdd 0 slice_nand2 m=4
+xmix4_0 p4_0 vdd mix4_0 vdd 0 slice_nand2 m=4
+xmix4_1 p4_1 vdd mix4_1 vdd 0 slice_nand2 m=4
+xmix4_2 p4_2 vdd mix4_2 vdd 0 slice_nand2 m=4
+xmix4_3 p4_3 vdd mix4_3 vdd 0 slice_nand2 m=4
+xmix4_4 p4_4 vdd mix4_4 vdd 0 slice_nand2 m=4
+xmix4_5 p4_5 vdd mix4_5 vdd 0 slice_nand2 m=4
+xmix4_6 p4_6 vdd mix4_6 vdd 0 slice_nand2 m=4
+xmix4_7 p4_7 vdd mix4_7 vdd 0 slice_nand2 m=4
+xcomb1_0 mix1_0 0 cparasitic c=20f
+xcomb1_1 mix1_1 0 cparasitic c=20f
+xcomb1_2 mix1_2 0 cparasitic c=20f
+xcomb1_3 mix1_3 0 cparasitic c=20f
+xcomb1_4 mix1_4 0 cparasitic c=20f
+xcomb1_5 mix1_5 0 cparasitic c=20f
+xcomb1_6 mix1_6 0 cparasitic c=20f
+xcomb1_7 mix1_7 0 cparasitic c=20f
+xcomb2_0 mix2_0 0 cparasitic c=20f
+xcomb2_1 mix2_1 0 cparasitic c=20f
+xcomb2_2 mix2_2 0 cparasitic c=20f
+xcomb2_3 mix2_3 0 cparasitic c=20f
+xcomb2_4 mix2_4 0 cparasitic c=20f
+xcomb2_5 mix2_5 0 cparasitic c=20f
+xcomb2_6 mix2_6 0 cparasitic c=20f
+xcomb2_7 mix2_7 0 cparasitic c=20f
+xcomb3_0 mix3_0 0 cparasitic c=20f
+xcomb3_1 mix3_1 0 cparasitic c=20f
+xcomb3_2 mix3_2 0 cparasitic c=20f
+xcomb3_3 mix3_3 0 cparasitic c=20f
+xcomb3_4 mix3_4 0 cparasitic c=20f
+xcomb3_5 mix3_5 0 cparasitic c=20f
+xcomb3_6 mix3_6 0 cparasitic c=20f
+xcomb3_7 mix3_7 0 cparasitic c=20f
+xcomb4_0 mix4_0 0 cparasitic c=20f
+xcomb4_1 mix4_1 0 cparasitic c=20f
+xcomb4_2 mix4_2 0 cparasitic c=20f
+xcomb4_3 mix4_3 0 cparasitic c=20f
+xcomb4_4 mix4_4 0 cparasitic c=20f
+xcomb4_5 mix4_5 0 cparasitic c=20f
+xcomb4_6 mix4_6 0 cparasitic c=20f
+xcomb4_7 mix4_7 0 cparasitic c=20f

@@ -15,41 +15,34 @@ set times [wave::time $data]
 set t1 [lindex $times end]
 set t0 [expr {$t1 - $cycles * $period}]
 
-# Collect the rising edges and the duty of every phase line
-set rises [dict create]
-set duties {}
+# Build the high arcs of every phase line
+set lines [dict create]
 foreach p {1 2 3 4} {
     for {set g 0} {$g < $groups} {incr g} {
         set values [wave::column $data v(p${p}_$g)]
-        dict set rises $p,$g [edges::crossings $times $values $level rise]
-        foreach arc [edges::high_arcs [dict get $rises $p,$g] [edges::crossings $times $values $level fall] $t0 $t1] {
-            lassign $arc a b
-            if {$a > $t0 && $b < $t1} { lappend duties [expr {100.0 * ($b - $a) / $period}] }
-        }
+        set rises [edges::crossings $times $values $level rise]
+        set falls [edges::crossings $times $values $level fall]
+        dict set lines $p,$g [edges::high_arcs $rises $falls $t0 $t1]
     }
 }
 
-# Form each group's quarters from the rises of a line and of the next one, as the slices do, and refuse a
-# line that misses quarters, because no phase can be built from it
-set lines [dict create]
+# Collect the handover overlaps at every mixer input, and refuse a line that misses pulses, because no
+# phase can be built from it
+set overlaps {}
 foreach p {1 2 3 4} {
     set next [expr {$p % 4 + 1}]
     for {set g 0} {$g < $groups} {incr g} {
-        set arcs [lo::quarter_arcs [dict get $rises $p,$g] [dict get $rises $next,$g] $t0 $t1 $period]
-        if {[llength $arcs] < $cycles} {
-            puts "lo_mismatch: quarter $p of group $g formed [llength $arcs] times in $cycles cycles, the LO is not running"
+        set found [lo::handovers [dict get $lines $p,$g] [dict get $lines $next,$g] $t0 $t1 $period]
+        if {[llength $found] < $cycles - 1} {
+            puts "lo_mismatch: line p${p}_$g hands over [llength $found] times in $cycles cycles, the LO is not running"
             exit 1
         }
-        dict set lines $p,$g $arcs
+        lappend overlaps {*}$found
     }
 }
-if {![llength $duties]} {
-    puts "lo_mismatch: no whole high arc on any phase line"
-    exit 1
-}
-puts "lo_mismatch: [llength $duties] clock pulses over $cycles cycles"
-puts [format "duty_min_pct = %.6g" [tcl::mathfunc::min {*}$duties]]
-puts [format "duty_max_pct = %.6g" [tcl::mathfunc::max {*}$duties]]
+puts "lo_mismatch: [llength $overlaps] handovers over $cycles cycles"
+puts [format "overlap_min_ps = %.6g" [expr {1e12 * [tcl::mathfunc::min {*}$overlaps]}]]
+puts [format "overlap_max_ps = %.6g" [expr {1e12 * [tcl::mathfunc::max {*}$overlaps]}]]
 
 # Build each slice's arcs from its own group's lines
 puts [format "quad_err_deg = %.6g" [lo::quad_error [lo::slice_arcs $lines] $carrier $t0 $cycles]]

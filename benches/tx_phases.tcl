@@ -58,13 +58,13 @@ foreach slot $slots {
 }
 tx::figure axis_diag_db [expr {[tcl::mathop::+ {*}$axis] / [llength $axis] - [tcl::mathop::+ {*}$diagonal] / [llength $diagonal]}]
 
-# Bottom-plate on-arc of each quarter, slices 0 to 3 over the four axis codes
+# Bottom-plate on-arc of each combiner position, slices 0 to 3 over the four axis codes
 # A slice with no on-arc prints no arc figure, because a dead code already fails the rows above
-if {[catch {tx::quarter_arcs $data $schedule [expr {$vdda / 2.0}] {0 1 2 3}} arcs]} {
+if {[catch {tx::position_arcs $data $schedule [expr {$vdda / 2.0}] {0 1 2 3}} arcs]} {
     puts "tx_phases: $arcs, so no on-arc is printed"
 } else {
-    dict for {quarter width} $arcs {
-        tx::figure on_arc_q${quarter}_ps [expr {$width * 1e12}]
+    dict for {position width} $arcs {
+        tx::figure on_arc_pos${position}_ps [expr {$width * 1e12}]
     }
     set widths [dict values $arcs]
     tx::figure on_arc_ps [expr {[tcl::mathop::+ {*}$widths] / [llength $widths] * 1e12}]

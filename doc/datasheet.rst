@@ -9,8 +9,8 @@ into a 50 Ω load. The decoder ``iq_decoder`` turns signed I/Q samples at 64 MHz
 Thirty-two unit slices switch the bottom plates of one capacitor array between VDDA and ground. A four-phase
 LO at 25% duty lets each quarter of the carrier switch the slices that its own word selects, so the
 open-circuit output in quarter p is n_p/32 of VDDA. A slice may be on in an I quarter and a Q quarter of the same
-cycle. The LO trees and the phase lines carry 50% clocks, and each slice forms its own quarters from their rising
-edges, right before its driver.
+cycle. The LO trees carry 50% clocks, and a pulse gate beside each group of four slices forms the quarter pulses
+from the rising edges of the four clocks.
 
 Every figure in this datasheet names the run that made it and says whether it comes from the model, the
 schematic or the extracted layout. In the whole-circuit runs the slice array is the extracted drawn layout and
@@ -33,7 +33,7 @@ Ports
    * - EN
      - input
      - VDD
-     - High enables the bias and the LO. Low holds the phase lines and every bottom plate low
+     - High enables the bias and the LO. Low holds the quarter pulses and every bottom plate low
    * - T1[31:0] to T4[31:0]
      - input
      - VDD

@@ -23,21 +23,15 @@ view.set_config("text-visible", "false")
 
 # Draw the whole row, and below it the left end with one group of slices
 width = 1800
-top = view.cellview(0).layout().top_cell()
-box = top.dbbox()
+box = view.cellview(0).layout().top_cell().dbbox()
 view.zoom_fit()
 row = view.get_pixels(width, 280)
-
-# Take the pitch from the first two slices
-slices = sorted(inst.dcplx_trans.disp.x for inst in top.each_inst() if inst.cell.name == "gq_slice")
-pitch = slices[1] - slices[0]
-end = db.DBox(box.left, box.bottom, box.left + 5.4 * pitch, box.top)
-height = round(width * end.height() / end.width())
+end = db.DBox(box.left, box.bottom, box.left + 5.4 * 8.4, box.top)
 view.zoom_box(end)
-detail = view.get_pixels(width, height)
+detail = view.get_pixels(width, 1600)
 
 # Stack the two pictures: each serialised buffer is its width and height, then whole rows
 pixels = row.to_bytes()[8:] + detail.to_bytes()[8:]
-picture = lay.PixelBuffer.from_bytes(struct.pack("<II", width, 280 + height) + pixels)
+picture = lay.PixelBuffer.from_bytes(struct.pack("<II", width, 280 + 1600) + pixels)
 picture.write_png(png)
 print(f"slice_array_png: wrote {png}, {os.path.getsize(png) // 1024} kB")

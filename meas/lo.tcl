@@ -63,29 +63,28 @@ proc lo::slice_arcs {group_arcs} {
     return $result
 }
 
-proc lo::quarter_arcs {rises next_rises t0 t1 period} {
-    # Run each quarter from a rise of its own line to the first rise of the next line, within half a period.
-    # Rises up to a period before the window count, so the quarter that the window start cuts is kept. A
-    # quarter whose next rise would come after the window end runs to the window end.
+proc lo::handovers {arcs next_arcs t0 t1 period} {
+    # Pair each pulse that ends inside the window with the next quarter's pulse that starts nearest its end.
+    # A next pulse cut by the window start has no real start, so it is left out.
     set result {}
-    foreach rise $rises {
-        if {$rise < $t0 - $period || $rise >= $t1} {
+    foreach arc $arcs {
+        set end [lindex $arc 1]
+        if {$end >= $t1 - 1e-15} {
             continue
         }
-        set end {}
-        foreach other $next_rises {
-            if {$other > $rise && $other < $rise + $period / 2.0} {
-                set end $other
-                break
+        set best {}
+        foreach other $next_arcs {
+            if {[lindex $other 0] <= $t0 + 1e-15} {
+                continue
+            }
+            set overlap [expr {$end - [lindex $other 0]}]
+            if {$best eq "" || abs($overlap) < abs($best)} {
+                set best $overlap
             }
         }
-        if {$end eq "" && $rise + $period / 2.0 > $t1} {
-            set end $t1
+        if {$best ne "" && abs($best) < $period / 4.0} {
+            lappend result $best
         }
-        if {$end eq "" || $end <= $t0} {
-            continue
-        }
-        lappend result [list [expr {max($rise, $t0)}] [expr {min($end, $t1)}]]
     }
     return $result
 }

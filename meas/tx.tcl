@@ -93,8 +93,13 @@ proc tx::bottom_column {data k} {
     error "tx::bottom_column: the record has no bottom plate of slice $k"
 }
 
-# Mean on-arc of each quarter over the axis full codes
-proc tx::quarter_arcs {data schedule level slices} {
+# Combiner position of quarter p in slice k
+proc tx::position {p k} {
+    return [expr {($p + $k) % 4}]
+}
+
+# Mean on-arc of each combiner position over the axis full codes
+proc tx::position_arcs {data schedule level slices} {
     set times [wave::time $data]
     set sums [dict create]
     foreach row $schedule {
@@ -107,17 +112,17 @@ proc tx::quarter_arcs {data schedule level slices} {
         foreach k $slices {
             set widths [tx::arc_widths $times [tx::bottom_column $data $k] $level $start $stop]
             if {![llength $widths]} {
-                error "tx::quarter_arcs: slice $k has no whole on-arc at code $i $q"
+                error "tx::position_arcs: slice $k has no whole on-arc at code $i $q"
             }
             set mean [expr {[tcl::mathop::+ {*}$widths] / [llength $widths]}]
-            dict lappend sums $p $mean
+            dict lappend sums [tx::position $p $k] $mean
         }
     }
-    if {![dict size $sums]} { error "tx::quarter_arcs: the schedule has no axis code" }
+    if {![dict size $sums]} { error "tx::position_arcs: the schedule has no axis code" }
     set result [dict create]
-    foreach p [lsort -integer [dict keys $sums]] {
-        set list [dict get $sums $p]
-        dict set result $p [expr {[tcl::mathop::+ {*}$list] / [llength $list]}]
+    foreach position [lsort -integer [dict keys $sums]] {
+        set list [dict get $sums $position]
+        dict set result $position [expr {[tcl::mathop::+ {*}$list] / [llength $list]}]
     }
     return $result
 }

@@ -60,10 +60,19 @@ puts $out "* (vdd, vdda) once a subcircuit line runs past about 330 characters."
 puts $out ".subckt slice_array OUT VDD VDDA VSS"
 puts $out [wrap [concat [group_names P] [names T]]]
 puts $out ""
-puts $out "* Slices, phase lines from group k / 4"
+puts $out "* Slices, quarter p of slice k on stack position (p + k) mod 4, phases from group k / 4"
 for {set k 0} {$k < 32} {incr k} {
     set group [expr {$k / 4}]
-    puts $out "xs$k P1_$group P2_$group P3_$group P4_$group T1_$k T2_$k T3_$k T4_$k OUT VDD VDDA VSS slice"
+    set phases {}
+    set codes {}
+    for {set position 0} {$position < 4} {incr position} {
+        # quarter p sits on position (p + k) mod 4
+        set p [expr {(($position - $k) % 4 + 4) % 4}]
+        if {$p == 0} { set p 4 }
+        lappend phases P${p}_$group
+        lappend codes T${p}_$k
+    }
+    puts $out "xs$k [join $phases] [join $codes] OUT VDD VDDA VSS slice"
 }
 puts $out ".ends slice_array"
 close $out
@@ -102,7 +111,7 @@ proc write_top {path name ports supply} {
         puts $out "xtree_$clock $clock [join $leaves] $tree VSS lo_tree"
     }
     puts $out ""
-    puts $out "* group clock gates beside each group of four slices"
+    puts $out "* quarter pulses beside each group"
     for {set g 0} {$g < 8} {incr g} {
         puts $out "xpulse$g li_$g lib_$g lq_$g lqb_$g EN p1_$g p2_$g p3_$g p4_$g $pulse VSS pulse25"
     }

@@ -132,25 +132,24 @@ test lo-4.2 {missing group line} -body {
     lo::slice_arcs $lines
 } -returnCodes error -match glob -result {*no arcs for group line 2,6}
 
-# Quarters from the rises of two lines
-test lo-5.1 {a quarter runs from a rise to the next line's rise} -body {
-    set arcs [lo::quarter_arcs {0 410e-12} {102e-12 512e-12} 0 1e-9 $period]
-    lmap arc $arcs {lmap x $arc {format %.1f [expr {$x * 1e12}]}}
-} -result {{0.0 102.0} {410.0 512.0}}
+# Pair pulse ends with the next quarter's starts
+test lo-5.1 {overlap and gap keep their sign} -body {
+    set ends {{0 100e-12} {410e-12 510e-12}}
+    set next {{90e-12 190e-12} {513e-12 613e-12}}
+    lmap x [lo::handovers $ends $next 0 1e-9 $period] {format %.1f [expr {$x * 1e12}]}
+} -result {10.0 -3.0}
 
-test lo-5.2 {a quarter cut by the window is clipped to it} -body {
-    set arcs [lo::quarter_arcs {-50e-12 360e-12} {52e-12 462e-12} 0 400e-12 $period]
-    lmap arc $arcs {lmap x $arc {format %.1f [expr {$x * 1e12}]}}
-} -result {{0.0 52.0} {360.0 400.0}}
-
-test lo-5.3 {a rise with no next rise within half a period forms no quarter} -body {
-    lo::quarter_arcs {0 410e-12} {300e-12} 0 1e-9 $period
+test lo-5.2 {a pulse cut by the window end and a far next pulse give no handover} -body {
+    set ends {{0 100e-12} {410e-12 600e-12}}
+    set next {{300e-12 400e-12}}
+    lo::handovers $ends $next 0 600e-12 $period
 } -result {}
 
-test lo-5.4 {a quarter whose next rise falls after the window runs to its end} -body {
-    set arcs [lo::quarter_arcs {0 410e-12} {102e-12} 0 450e-12 $period]
-    lmap arc $arcs {lmap x $arc {format %.1f [expr {$x * 1e12}]}}
-} -result {{0.0 102.0} {410.0 450.0}}
+test lo-5.3 {a next pulse cut by the window start gives no handover} -body {
+    set ends {{400e-12 500e-12}}
+    set next {{400e-12 600e-12}}
+    lo::handovers $ends $next 400e-12 1e-9 $period
+} -result {}
 
 # Run a bench post on a record in its own folder and return its output
 proc run_post {script folder} {
@@ -171,29 +170,31 @@ proc mismatch_post {name args} {
     return $output
 }
 
-test lo-6.1 {ideal phase lines give 50% duty and no quadrature error} -body {
+test lo-6.1 {ideal phase lines give their overlap and no quadrature error} -body {
     set output [mismatch_post ideal]
-    list [format %.1f [figure $output duty_min_pct]] [format %.1f [figure $output duty_max_pct]] \
+    list [figure $output overlap_min_ps] [figure $output overlap_max_ps] \
         [expr {[figure $output quad_err_deg] < 1e-6}]
-} -result {50.0 50.0 1}
+} -result {10 10 1}
 
 test lo-6.2 {Q-side clocks 4 ps late in every group give half their delay} -body {
     set error [figure [mismatch_post late {{lq * 4} {lqb * 4}}] quad_err_deg]
     list [near $error [expr {2e-12 * 360 * $f}] 0.02] $error
 } -match glob -result {1 *}
 
-test lo-6.3 {a longer high time moves no quarter} -body {
-    set output [mismatch_post stretched {} 20]
-    list [format %.1f [figure $output duty_max_pct]] [expr {[figure $output quad_err_deg] < 1e-6}]
-} -result {54.9 1}
+test lo-6.3 {the narrowest and widest handovers are found in either order} -body {
+    set first [mismatch_post order1 {} {{3 2 6} {1 6 17}}]
+    set second [mismatch_post order2 {} {{3 2 17} {1 6 6}}]
+    list [figure $first overlap_min_ps] [figure $first overlap_max_ps] \
+        [figure $second overlap_min_ps] [figure $second overlap_max_ps]
+} -result {6 17 6 17}
 
-test lo-6.4 {one group's late clock moves the phase by its share} -body {
-    set error [figure [mismatch_post one {{lq 3 8}}] quad_err_deg]
-    expr {$error > 0.05 && $error < 8e-12 * 360 * $f / 4}
-} -result 1
+test lo-6.4 {a handover cut by the window start is not counted} -body {
+    set output [mismatch_post shifted {{li * 25.7} {lq * 25.7} {lib * 25.7} {lqb * 25.7}}]
+    list [figure $output overlap_min_ps] [figure $output overlap_max_ps]
+} -result {10 10}
 
 test lo-6.5 {a dead phase line fails} -body {
-    mismatch_post dead {} 0 {2,4}
+    mismatch_post dead {} {} {2,4}
 } -returnCodes error -match glob -result {*the LO is not running*}
 
 test lo-6.6 {a missing record fails} -body {

@@ -70,9 +70,9 @@ test posts-1.5 {a square bottom plate has no dip} -body {
     removeDirectory dip
 } -result 1
 
-test posts-1.6 {on-arcs follow the quarter} -body {
+test posts-1.6 {on-arcs follow the combiner position, not the slice} -body {
     set figures [run_post tx_phases.tcl [record arcs {}]]
-    lmap quarter {1 2 3 4} {format %.1f [dict get $figures on_arc_q${quarter}_ps]}
+    lmap position {0 1 2 3} {format %.1f [dict get $figures on_arc_pos${position}_ps]}
 } -cleanup {
     removeDirectory arcs
 } -result {100.0 104.0 108.0 112.0}
@@ -86,7 +86,7 @@ test posts-1.7 {mean and spread of the on-arcs} -body {
 
 test posts-1.7b {spread with the widths in the other order} -body {
     set figures [run_post tx_phases.tcl [record reverse {} -4e-12]]
-    list [lmap quarter {1 2 3 4} {format %.1f [dict get $figures on_arc_q${quarter}_ps]}] \
+    list [lmap position {0 1 2 3} {format %.1f [dict get $figures on_arc_pos${position}_ps]}] \
         [format %.1f [dict get $figures on_arc_spread_ps]]
 } -cleanup {
     removeDirectory reverse

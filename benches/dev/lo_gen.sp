@@ -44,7 +44,7 @@ xtree_lib lib lib_0 lib_1 lib_2 lib_3 lib_4 lib_5 lib_6 lib_7 vdd_tree 0 lo_tree
 xtree_lq lq lq_0 lq_1 lq_2 lq_3 lq_4 lq_5 lq_6 lq_7 vdd_tree 0 lo_tree
 xtree_lqb lqb lqb_0 lqb_1 lqb_2 lqb_3 lqb_4 lqb_5 lqb_6 lqb_7 vdd_tree 0 lo_tree
 
-* group clock gates
+* pulse gates
 xpulse0 li_0 lib_0 lq_0 lqb_0 en p1_0 p2_0 p3_0 p4_0 vdd_pulse 0 pulse25
 xpulse1 li_1 lib_1 lq_1 lqb_1 en p1_1 p2_1 p3_1 p4_1 vdd_pulse 0 pulse25
 xpulse2 li_2 lib_2 lq_2 lqb_2 en p1_2 p2_2 p3_2 p4_2 vdd_pulse 0 pulse25
@@ -54,104 +54,104 @@ xpulse5 li_5 lib_5 lq_5 lqb_5 en p1_5 p2_5 p3_5 p4_5 vdd_pulse 0 pulse25
 xpulse6 li_6 lib_6 lq_6 lqb_6 en p1_6 p2_6 p3_6 p4_6 vdd_pulse 0 pulse25
 xpulse7 li_7 lib_7 lq_7 lqb_7 en p1_7 p2_7 p3_7 p4_7 vdd_pulse 0 pulse25
 
-* Phase lines and mixers. The eight mixers of a line are one instance of m=8, which loads the line
-* exactly as eight do.
+* Phase lines and mixers. The four mixers of a line are one instance of m=4, which loads the line
+* exactly as four do.
 xline1_0 p1_0 0 cparasitic c=10f
-xmix1_0 p1_0 vdd_mix mix1_0 vdd_mix 0 slice_nand2 m=8
-xcomb1_0 mix1_0 0 cparasitic c=24f
+xmix1_0 p1_0 vdd_mix mix1_0 vdd_mix 0 slice_nand2 m=4
+xcomb1_0 mix1_0 0 cparasitic c=20f
 xline1_1 p1_1 0 cparasitic c=10f
-xmix1_1 p1_1 vdd_mix mix1_1 vdd_mix 0 slice_nand2 m=8
-xcomb1_1 mix1_1 0 cparasitic c=24f
+xmix1_1 p1_1 vdd_mix mix1_1 vdd_mix 0 slice_nand2 m=4
+xcomb1_1 mix1_1 0 cparasitic c=20f
 xline1_2 p1_2 0 cparasitic c=10f
-xmix1_2 p1_2 vdd_mix mix1_2 vdd_mix 0 slice_nand2 m=8
-xcomb1_2 mix1_2 0 cparasitic c=24f
+xmix1_2 p1_2 vdd_mix mix1_2 vdd_mix 0 slice_nand2 m=4
+xcomb1_2 mix1_2 0 cparasitic c=20f
 xline1_3 p1_3 0 cparasitic c=10f
-xmix1_3 p1_3 vdd_mix mix1_3 vdd_mix 0 slice_nand2 m=8
-xcomb1_3 mix1_3 0 cparasitic c=24f
+xmix1_3 p1_3 vdd_mix mix1_3 vdd_mix 0 slice_nand2 m=4
+xcomb1_3 mix1_3 0 cparasitic c=20f
 xline1_4 p1_4 0 cparasitic c=10f
-xmix1_4 p1_4 vdd_mix mix1_4 vdd_mix 0 slice_nand2 m=8
-xcomb1_4 mix1_4 0 cparasitic c=24f
+xmix1_4 p1_4 vdd_mix mix1_4 vdd_mix 0 slice_nand2 m=4
+xcomb1_4 mix1_4 0 cparasitic c=20f
 xline1_5 p1_5 0 cparasitic c=10f
-xmix1_5 p1_5 vdd_mix mix1_5 vdd_mix 0 slice_nand2 m=8
-xcomb1_5 mix1_5 0 cparasitic c=24f
+xmix1_5 p1_5 vdd_mix mix1_5 vdd_mix 0 slice_nand2 m=4
+xcomb1_5 mix1_5 0 cparasitic c=20f
 xline1_6 p1_6 0 cparasitic c=10f
-xmix1_6 p1_6 vdd_mix mix1_6 vdd_mix 0 slice_nand2 m=8
-xcomb1_6 mix1_6 0 cparasitic c=24f
+xmix1_6 p1_6 vdd_mix mix1_6 vdd_mix 0 slice_nand2 m=4
+xcomb1_6 mix1_6 0 cparasitic c=20f
 xline1_7 p1_7 0 cparasitic c=10f
-xmix1_7 p1_7 vdd_mix mix1_7 vdd_mix 0 slice_nand2 m=8
-xcomb1_7 mix1_7 0 cparasitic c=24f
+xmix1_7 p1_7 vdd_mix mix1_7 vdd_mix 0 slice_nand2 m=4
+xcomb1_7 mix1_7 0 cparasitic c=20f
 xline2_0 p2_0 0 cparasitic c=10f
-xmix2_0 p2_0 vdd_mix mix2_0 vdd_mix 0 slice_nand2 m=8
-xcomb2_0 mix2_0 0 cparasitic c=24f
+xmix2_0 p2_0 vdd_mix mix2_0 vdd_mix 0 slice_nand2 m=4
+xcomb2_0 mix2_0 0 cparasitic c=20f
 xline2_1 p2_1 0 cparasitic c=10f
-xmix2_1 p2_1 vdd_mix mix2_1 vdd_mix 0 slice_nand2 m=8
-xcomb2_1 mix2_1 0 cparasitic c=24f
+xmix2_1 p2_1 vdd_mix mix2_1 vdd_mix 0 slice_nand2 m=4
+xcomb2_1 mix2_1 0 cparasitic c=20f
 xline2_2 p2_2 0 cparasitic c=10f
-xmix2_2 p2_2 vdd_mix mix2_2 vdd_mix 0 slice_nand2 m=8
-xcomb2_2 mix2_2 0 cparasitic c=24f
+xmix2_2 p2_2 vdd_mix mix2_2 vdd_mix 0 slice_nand2 m=4
+xcomb2_2 mix2_2 0 cparasitic c=20f
 xline2_3 p2_3 0 cparasitic c=10f
-xmix2_3 p2_3 vdd_mix mix2_3 vdd_mix 0 slice_nand2 m=8
-xcomb2_3 mix2_3 0 cparasitic c=24f
+xmix2_3 p2_3 vdd_mix mix2_3 vdd_mix 0 slice_nand2 m=4
+xcomb2_3 mix2_3 0 cparasitic c=20f
 xline2_4 p2_4 0 cparasitic c=10f
-xmix2_4 p2_4 vdd_mix mix2_4 vdd_mix 0 slice_nand2 m=8
-xcomb2_4 mix2_4 0 cparasitic c=24f
+xmix2_4 p2_4 vdd_mix mix2_4 vdd_mix 0 slice_nand2 m=4
+xcomb2_4 mix2_4 0 cparasitic c=20f
 xline2_5 p2_5 0 cparasitic c=10f
-xmix2_5 p2_5 vdd_mix mix2_5 vdd_mix 0 slice_nand2 m=8
-xcomb2_5 mix2_5 0 cparasitic c=24f
+xmix2_5 p2_5 vdd_mix mix2_5 vdd_mix 0 slice_nand2 m=4
+xcomb2_5 mix2_5 0 cparasitic c=20f
 xline2_6 p2_6 0 cparasitic c=10f
-xmix2_6 p2_6 vdd_mix mix2_6 vdd_mix 0 slice_nand2 m=8
-xcomb2_6 mix2_6 0 cparasitic c=24f
+xmix2_6 p2_6 vdd_mix mix2_6 vdd_mix 0 slice_nand2 m=4
+xcomb2_6 mix2_6 0 cparasitic c=20f
 xline2_7 p2_7 0 cparasitic c=10f
-xmix2_7 p2_7 vdd_mix mix2_7 vdd_mix 0 slice_nand2 m=8
-xcomb2_7 mix2_7 0 cparasitic c=24f
+xmix2_7 p2_7 vdd_mix mix2_7 vdd_mix 0 slice_nand2 m=4
+xcomb2_7 mix2_7 0 cparasitic c=20f
 xline3_0 p3_0 0 cparasitic c=10f
-xmix3_0 p3_0 vdd_mix mix3_0 vdd_mix 0 slice_nand2 m=8
-xcomb3_0 mix3_0 0 cparasitic c=24f
+xmix3_0 p3_0 vdd_mix mix3_0 vdd_mix 0 slice_nand2 m=4
+xcomb3_0 mix3_0 0 cparasitic c=20f
 xline3_1 p3_1 0 cparasitic c=10f
-xmix3_1 p3_1 vdd_mix mix3_1 vdd_mix 0 slice_nand2 m=8
-xcomb3_1 mix3_1 0 cparasitic c=24f
+xmix3_1 p3_1 vdd_mix mix3_1 vdd_mix 0 slice_nand2 m=4
+xcomb3_1 mix3_1 0 cparasitic c=20f
 xline3_2 p3_2 0 cparasitic c=10f
-xmix3_2 p3_2 vdd_mix mix3_2 vdd_mix 0 slice_nand2 m=8
-xcomb3_2 mix3_2 0 cparasitic c=24f
+xmix3_2 p3_2 vdd_mix mix3_2 vdd_mix 0 slice_nand2 m=4
+xcomb3_2 mix3_2 0 cparasitic c=20f
 xline3_3 p3_3 0 cparasitic c=10f
-xmix3_3 p3_3 vdd_mix mix3_3 vdd_mix 0 slice_nand2 m=8
-xcomb3_3 mix3_3 0 cparasitic c=24f
+xmix3_3 p3_3 vdd_mix mix3_3 vdd_mix 0 slice_nand2 m=4
+xcomb3_3 mix3_3 0 cparasitic c=20f
 xline3_4 p3_4 0 cparasitic c=10f
-xmix3_4 p3_4 vdd_mix mix3_4 vdd_mix 0 slice_nand2 m=8
-xcomb3_4 mix3_4 0 cparasitic c=24f
+xmix3_4 p3_4 vdd_mix mix3_4 vdd_mix 0 slice_nand2 m=4
+xcomb3_4 mix3_4 0 cparasitic c=20f
 xline3_5 p3_5 0 cparasitic c=10f
-xmix3_5 p3_5 vdd_mix mix3_5 vdd_mix 0 slice_nand2 m=8
-xcomb3_5 mix3_5 0 cparasitic c=24f
+xmix3_5 p3_5 vdd_mix mix3_5 vdd_mix 0 slice_nand2 m=4
+xcomb3_5 mix3_5 0 cparasitic c=20f
 xline3_6 p3_6 0 cparasitic c=10f
-xmix3_6 p3_6 vdd_mix mix3_6 vdd_mix 0 slice_nand2 m=8
-xcomb3_6 mix3_6 0 cparasitic c=24f
+xmix3_6 p3_6 vdd_mix mix3_6 vdd_mix 0 slice_nand2 m=4
+xcomb3_6 mix3_6 0 cparasitic c=20f
 xline3_7 p3_7 0 cparasitic c=10f
-xmix3_7 p3_7 vdd_mix mix3_7 vdd_mix 0 slice_nand2 m=8
-xcomb3_7 mix3_7 0 cparasitic c=24f
+xmix3_7 p3_7 vdd_mix mix3_7 vdd_mix 0 slice_nand2 m=4
+xcomb3_7 mix3_7 0 cparasitic c=20f
 xline4_0 p4_0 0 cparasitic c=10f
-xmix4_0 p4_0 vdd_mix mix4_0 vdd_mix 0 slice_nand2 m=8
-xcomb4_0 mix4_0 0 cparasitic c=24f
+xmix4_0 p4_0 vdd_mix mix4_0 vdd_mix 0 slice_nand2 m=4
+xcomb4_0 mix4_0 0 cparasitic c=20f
 xline4_1 p4_1 0 cparasitic c=10f
-xmix4_1 p4_1 vdd_mix mix4_1 vdd_mix 0 slice_nand2 m=8
-xcomb4_1 mix4_1 0 cparasitic c=24f
+xmix4_1 p4_1 vdd_mix mix4_1 vdd_mix 0 slice_nand2 m=4
+xcomb4_1 mix4_1 0 cparasitic c=20f
 xline4_2 p4_2 0 cparasitic c=10f
-xmix4_2 p4_2 vdd_mix mix4_2 vdd_mix 0 slice_nand2 m=8
-xcomb4_2 mix4_2 0 cparasitic c=24f
+xmix4_2 p4_2 vdd_mix mix4_2 vdd_mix 0 slice_nand2 m=4
+xcomb4_2 mix4_2 0 cparasitic c=20f
 xline4_3 p4_3 0 cparasitic c=10f
-xmix4_3 p4_3 vdd_mix mix4_3 vdd_mix 0 slice_nand2 m=8
-xcomb4_3 mix4_3 0 cparasitic c=24f
+xmix4_3 p4_3 vdd_mix mix4_3 vdd_mix 0 slice_nand2 m=4
+xcomb4_3 mix4_3 0 cparasitic c=20f
 xline4_4 p4_4 0 cparasitic c=10f
-xmix4_4 p4_4 vdd_mix mix4_4 vdd_mix 0 slice_nand2 m=8
-xcomb4_4 mix4_4 0 cparasitic c=24f
+xmix4_4 p4_4 vdd_mix mix4_4 vdd_mix 0 slice_nand2 m=4
+xcomb4_4 mix4_4 0 cparasitic c=20f
 xline4_5 p4_5 0 cparasitic c=10f
-xmix4_5 p4_5 vdd_mix mix4_5 vdd_mix 0 slice_nand2 m=8
-xcomb4_5 mix4_5 0 cparasitic c=24f
+xmix4_5 p4_5 vdd_mix mix4_5 vdd_mix 0 slice_nand2 m=4
+xcomb4_5 mix4_5 0 cparasitic c=20f
 xline4_6 p4_6 0 cparasitic c=10f
-xmix4_6 p4_6 vdd_mix mix4_6 vdd_mix 0 slice_nand2 m=8
-xcomb4_6 mix4_6 0 cparasitic c=24f
+xmix4_6 p4_6 vdd_mix mix4_6 vdd_mix 0 slice_nand2 m=4
+xcomb4_6 mix4_6 0 cparasitic c=20f
 xline4_7 p4_7 0 cparasitic c=10f
-xmix4_7 p4_7 vdd_mix mix4_7 vdd_mix 0 slice_nand2 m=8
-xcomb4_7 mix4_7 0 cparasitic c=24f
+xmix4_7 p4_7 vdd_mix mix4_7 vdd_mix 0 slice_nand2 m=4
+xcomb4_7 mix4_7 0 cparasitic c=20f
 
 .ic v(ip)=0.95 v(in)=0.93 v(qp)=0.95 v(qn)=0.93
 .options method=gear reltol=1e-3
@@ -215,10 +215,6 @@ let conv_lq_ps = (r_lq - r_li - t/4)*1e12
 let conv_lib_ps = (r_lib - r_li - t/2)*1e12
 let conv_lqb_ps = (r_lqb - r_li - 3*t/4)*1e12
 echo "duty_li_pct = $&duty_li_pct"
-meas tran r_line when v(p1_0)=$&vh rise=1 td=$&start
-meas tran f_line when v(p1_0)=$&vh fall=1 td=$&r_line
-let duty_line_pct = (f_line - r_line)/t*100
-echo "duty_line_pct = $&duty_line_pct"
 echo "conv_spacing_ps = $&conv_lq_ps $&conv_lib_ps $&conv_lqb_ps"
 
 * every phase line held low after the enable drops

@@ -57,11 +57,11 @@ meas tran vrms rms v(load) from=$&t0 to=$&t1
 let p_front_mw = -ifront*vdd*1e3
 let p_converter_mw = -iconverter*vdd*1e3
 let p_tree_mw = -itree*vdd*1e3
-let p_gates_mw = -ipulse*vdd*1e3
+let p_pulse_mw = -ipulse*vdd*1e3
 let p_slice_mw = -islice*vdd*1e3
 let p_vdda_mw = -ivdda*vdda*1e3
-let p_total_mw = p_front_mw + p_converter_mw + p_tree_mw + p_gates_mw + p_slice_mw + p_vdda_mw
+let p_total_mw = p_front_mw + p_converter_mw + p_tree_mw + p_pulse_mw + p_slice_mw + p_vdda_mw
 let p_load_mw = vrms*vrms/50*1e3
-print p_front_mw p_converter_mw p_tree_mw p_gates_mw p_slice_mw p_vdda_mw p_total_mw p_load_mw
+print p_front_mw p_converter_mw p_tree_mw p_pulse_mw p_slice_mw p_vdda_mw p_total_mw p_load_mw
 .endc
 .end

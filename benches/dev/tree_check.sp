@@ -1,4 +1,4 @@
-tree and group clock gate check
+tree and pulse gate check
 .include corner.inc
 .include $ROOT/cells/slice.spice
 .include $ROOT/cells/lo_tree.spice
@@ -32,7 +32,7 @@ xtib lib lib_0 lib_1 lib_2 lib_3 lib_4 lib_5 lib_6 lib_7 vtree 0 lo_tree
 xtq lq lq_0 lq_1 lq_2 lq_3 lq_4 lq_5 lq_6 lq_7 vtree 0 lo_tree
 xtqb lqb lqb_0 lqb_1 lqb_2 lqb_3 lqb_4 lqb_5 lqb_6 lqb_7 vtree 0 lo_tree
 
-* Group clock gates on their own supply, enable dropped for the last three periods
+* Pulse gates on their own supply, enable dropped for the last three periods
 vpulse vpulse 0 {vdd}
 ven en 0 pwl(0 {vdd} {9*period} {vdd} {9*period + 50p} 0)
 .subckt group LI LIB LQ LQB EN VP VM
@@ -57,22 +57,6 @@ xm4a p4 VM y4a VM 0 slice_nand2
 xm4b p4 VM y4b VM 0 slice_nand2
 xm4c p4 VM y4c VM 0 slice_nand2
 xm4d p4 VM y4d VM 0 slice_nand2
-xm1e p1 VM y1e VM 0 slice_nand2
-xm1f p1 VM y1f VM 0 slice_nand2
-xm1g p1 VM y1g VM 0 slice_nand2
-xm1h p1 VM y1h VM 0 slice_nand2
-xm2e p2 VM y2e VM 0 slice_nand2
-xm2f p2 VM y2f VM 0 slice_nand2
-xm2g p2 VM y2g VM 0 slice_nand2
-xm2h p2 VM y2h VM 0 slice_nand2
-xm3e p3 VM y3e VM 0 slice_nand2
-xm3f p3 VM y3f VM 0 slice_nand2
-xm3g p3 VM y3g VM 0 slice_nand2
-xm3h p3 VM y3h VM 0 slice_nand2
-xm4e p4 VM y4e VM 0 slice_nand2
-xm4f p4 VM y4f VM 0 slice_nand2
-xm4g p4 VM y4g VM 0 slice_nand2
-xm4h p4 VM y4h VM 0 slice_nand2
 .ends group
 vmix vmix 0 {vdd}
 xg0 li_0 lib_0 lq_0 lqb_0 en vpulse vmix group
@@ -108,32 +92,35 @@ foreach clock li lq lib lqb
   echo "delay_{$clock}_7_ps = $&d7"
 end
 
-* quarters between rising edges and the duty of each clock line at the first and last group
+* pulse widths and handovers at the first and last group
 foreach g 0 7
   meas tran r1 when v(xg{$g}.p1)=$&vh rise=1 td=$&start
   meas tran f1 when v(xg{$g}.p1)=$&vh fall=1 td=$&r1
   meas tran r2 when v(xg{$g}.p2)=$&vh rise=1 td=$&r1
+  meas tran f2 when v(xg{$g}.p2)=$&vh fall=1 td=$&r2
   meas tran r3 when v(xg{$g}.p3)=$&vh rise=1 td=$&r2
+  meas tran f3 when v(xg{$g}.p3)=$&vh fall=1 td=$&r3
   meas tran r4 when v(xg{$g}.p4)=$&vh rise=1 td=$&r3
+  meas tran f4 when v(xg{$g}.p4)=$&vh fall=1 td=$&r4
   meas tran r5 when v(xg{$g}.p1)=$&vh rise=1 td=$&r4
-  let d1 = (f1 - r1)/t*100
-  let q1 = (r2 - r1)*1e12
-  let q2 = (r3 - r2)*1e12
-  let q3 = (r4 - r3)*1e12
-  let q4 = (r5 - r4)*1e12
-  echo "duty_ph1_g{$g}_pct = $&d1"
-  echo "quarters_g{$g}_ps = $&q1 $&q2 $&q3 $&q4"
+  let w1 = (f1 - r1)*1e12
+  let o12 = (f1 - r2)*1e12
+  let o23 = (f2 - r3)*1e12
+  let o34 = (f3 - r4)*1e12
+  let o41 = (f4 - r5)*1e12
+  echo "width_ph1_g{$g}_ps = $&w1"
+  echo "overlap_g{$g}_ps = $&o12 $&o23 $&o34 $&o41"
 end
 
 * supply power over one period
 meas tran qtree integ i(vtree) from=$&start to=$&stop
 meas tran qpulse integ i(vpulse) from=$&start to=$&stop
 let p_trees_mw = -qtree*vdd/t*1e3
-let p_gates_mw = -qpulse*vdd/t*1e3
+let p_pulse_mw = -qpulse*vdd/t*1e3
 echo "p_trees_mw = $&p_trees_mw"
-echo "p_gates_mw = $&p_gates_mw"
+echo "p_pulse_mw = $&p_pulse_mw"
 
-* every clock line held low with the enable low
+* every pulse held low with the enable low
 let off = 10*t
 let top = 12*t
 meas tran h1 max v(xg0.p1) from=$&off to=$&top

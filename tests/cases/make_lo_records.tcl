@@ -14,33 +14,41 @@ proc lo_level {arcs t edge vdd} {
     return [expr {min($rise, $fall) * $vdd}]
 }
 
-# Write a lo_mismatch record of the 32 phase lines over 5 ns. Line p of group g is the clock that rises at the
-# start of quarter p, high for half a period plus STRETCH ps. DELAYS holds extra clock delays in ps as
-# {CLOCK GROUP ps}, CLOCK being li, lq, lib or lqb and GROUP a group or *. A line named in DEAD stays low.
-proc make_lo_mismatch_record {path {delays {}} {stretch 0.0} {dead {}}} {
+# Write a lo_mismatch record of the 32 phase lines over 5 ns. Phase p of group g runs from its start clock
+# to its stop clock plus the overlap. DELAYS holds extra clock delays in ps as {CLOCK GROUP ps}, CLOCK being
+# li, lq, lib or lqb and GROUP a group or *. OVERLAPS holds other overlaps as {PHASE GROUP ps}. A line named
+# in DEAD stays low.
+proc make_lo_mismatch_record {path {delays {}} {overlaps {}} {dead {}}} {
     set carrier 2.44e9
     set period [expr {1.0 / $carrier}]
     set step 2e-12
     set edge 20e-12
     set vdd 1.2
-    set clocks {1 li 2 lq 3 lib 4 lqb}
     set starts {li -0.125 lq 0.125 lib 0.375 lqb 0.625}
+    set phases {1 {li lq} 2 {lq lib} 3 {lib lqb} 4 {lqb li}}
 
     # Build every line's arcs
     set lines {}
     foreach p {1 2 3 4} {
         for {set g 0} {$g < 8} {incr g} {
-            set clock [dict get $clocks $p]
-            set delay 0.0
+            lassign [dict get $phases $p] start stop
+            set overlap 10.0
+            foreach item $overlaps {
+                lassign $item phase group ps
+                if {$phase == $p && ($group eq "*" || $group == $g)} { set overlap $ps }
+            }
+            set clock_delay [dict create li 0.0 lq 0.0 lib 0.0 lqb 0.0]
             foreach item $delays {
-                lassign $item name group ps
-                if {$name eq $clock && ($group eq "*" || $group == $g)} { set delay [expr {$ps * 1e-12}] }
+                lassign $item clock group ps
+                if {$group eq "*" || $group == $g} { dict set clock_delay $clock [expr {$ps * 1e-12}] }
             }
             set arcs {}
             if {"$p,$g" ni $dead} {
                 for {set c 0} {$c < 14} {incr c} {
-                    set a [expr {($c + [dict get $starts $clock]) * $period + $delay}]
-                    lappend arcs [list $a [expr {$a + $period / 2 + $stretch * 1e-12}]]
+                    set a [expr {($c + [dict get $starts $start]) * $period + [dict get $clock_delay $start]}]
+                    set b [expr {($c + [dict get $starts $stop]) * $period + [dict get $clock_delay $stop]}]
+                    if {$b < $a} { set b [expr {$b + $period}] }
+                    lappend arcs [list $a [expr {$b + $overlap * 1e-12}]]
                 }
             }
             lappend lines $arcs

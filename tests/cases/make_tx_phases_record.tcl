@@ -3,7 +3,8 @@
 
 # Write a record that follows benches/tx_phases.schedule: each code gives a carrier of known amplitude at its
 # own target phase, and VDDA and VDD draw fixed currents. The bottom plates of slices 0 to 3 are high once a
-# cycle for 100 ps plus ARC_STEP for each quarter after the first that the code takes, and for half a cycle at a diagonal code, with linear 10 ps edges. A dead code also leaves the
+# cycle for 100 ps plus ARC_STEP for each step of the combiner position that the code's quarter takes in that
+# slice, and for half a cycle at a diagonal code, with linear 10 ps edges. A dead code also leaves the
 # bottom plates low. Quarters named in DEAD give no carrier.
 proc make_tx_phases_record {path schedule {dead {}} {arc_step 4e-12}} {
     set carrier 2.44e9
@@ -36,7 +37,7 @@ proc make_tx_phases_record {path schedule {dead {}} {arc_step 4e-12}} {
         set row [format " %.9e %.9e %.9e %.9e" $t $load -25e-3 -5e-3]
         foreach k {0 1 2 3} {
             if {$quarter} {
-                set width [expr {100e-12 + $arc_step * ($quarter - 1)}]
+                set width [expr {100e-12 + $arc_step * (($quarter + $k) % 4)}]
             } else {
                 set width [expr {$period / 2}]
             }

@@ -13,15 +13,13 @@ Polar and Quadrature Switched Capacitor PAs", Section IV).
 CKP/CKN ─► ck_input ─► cml_div2 ─► cml2cmos ×4 ─► lo_tree ×4 ───► pulse25 ×8 ───► slice_array (32 × slice)
 4.88 GHz       ▲        (÷2)        LI, LIB,       50% clocks,      one per group     │ VDDA
 50 Ω source  lo_bias ◄── EN         LQ, LQB        8 leaves each    of four slices,   OUT ── L (Q 15) ── 50 Ω
-                                                                    PH1..PH4 (50%), EN
+                                                                    Φ1..Φ4 (25%), EN
 T1..T4[31:0] ───────────────────────────────────────────────────────────────────────► slice_array
 ```
 
-The trees and the phase lines carry 50% clocks, and each slice forms its own quarters from their rising edges,
-so a 25% pulse passes only the slice's driver. PHp is the clock that rises at the start of quarter p, gated with
-EN in a `pulse25` beside each group of four slices. Inside each slice, four 2:1 muxes of NAND2 mixers select
-the start and stop clocks of its I and Q quarters, the stop clocks pass an inverter, a NAND2 forms each quarter
-and a NAND2 merges the two, and a three-stage driver turns on the switch inverter on VDDA.
+The trees carry 50% clocks, and each group of four slices forms its own quarter pulses from the rising edges of
+the four clocks, so no 25% pulse passes a tree. Inside each slice, four NAND2 mixers select the quarters of its
+code, two levels of two-high stacks combine them, and a four-stage driver turns on the switch inverter on VDDA.
 The slice array is drawn in Magic Tcl from the kit's device generators (`layout/slice_array.tcl`), and every
 whole-circuit bench simulates its extracted netlist.
 
@@ -92,6 +90,7 @@ targets whose results are recorded in `doc/design_notes.rst`:
 | `make layout`, `make layout_png` | The slice array GDS in build/layout, and the layout picture in doc/ |
 | `make power_split` | Supply power of each block group at tt, full code on an axis and a diagonal |
 | `make crossed` | The shortest bench of each block at the crossed corners |
+| `make review_unrotated CORNER=...` | `tx_phases` on a copy whose slices all use one combiner order (schematic) |
 | `make no_clock CORNER=...` | The whole circuit with EN high and the clock pins idle (schematic) |
 | `make harmonics RUN=...` | Harmonics at the load for each full code of a `tx_phases` run folder |
 | `make plots BACKOFF=... PHASES=... LABEL=...` | The datasheet curves from `tx_backoff` and `tx_phases` run folders (installs matplotlib in build/venv) |
