@@ -203,12 +203,11 @@ Overlap at the mixer inputs
 Local pulse forming
 -------------------
 
-The trees carry the four 50% clocks, so no 25% pulse passes a tree. In the second plan one ``pulse25``
-beside each group of four slices formed the quarters, and the pulse still had to pass the slice's own chain
-(mixer, two combiner levels, drivers, switch). That chain lost it at ss_hot and ss_cold. The first attempts
-below were run on the schematic with the earlier ``benches/dev/slice_check.sp`` of commit 185f199, which fed
-ideal quarter pulses (on-arc error is the mean bottom-plate arc less the pulse width at the mixer input, with
-a 12 ps overlap).
+The trees now carry the four 50% clocks and one ``pulse25`` beside each group of four slices forms the
+quarters, so no 25% pulse passes a tree. The pulse must still pass the slice's own chain (mixer, two combiner
+levels, drivers, switch), and that chain loses it at ss_hot and ss_cold. The first attempts below were run on
+the schematic with ``benches/dev/slice_check.sp`` (on-arc error is the mean bottom-plate arc less the pulse
+width at the mixer input, with a 12 ps overlap).
 
 Slice chain, first-guess sizes
    Arcs of 49 to 90 ps at tt (mean error -51 ps), and position 3 never switched. The leading edge was slower
@@ -240,33 +239,33 @@ Why sizing cannot close the slow corners
    ss_hot). At ss_hot 113 ps comes out at 104 ps after six stages, 106 ps at 84 ps, and 91 ps is lost after
    four. The slice has eight stages after the pulse gate, three of them stacked gates, and its logic edges
    take 56 to 62 ps at ss_hot, as long as the pulse. The slow corners need the 25% pulse formed at the last
-   stage before the switch from two wide signals carried through matched paths. That changed the plan, as the
-   next entries describe.
+   stage before the switch from two wide signals carried through matched paths. That change of the plan was
+   reviewed, built and drawn, and is described in the next entries. It was not kept.
 
-Quarters formed in the slice
-   The slow corners were closed by a change of the plan, reviewed before any layout (third round in the
-   design review). The phase lines now carry the four 50% clocks, gated with EN in ``pulse25``, and each
-   slice forms its own quarters. Two 2:1 muxes select the start and stop clocks of the slice's I quarter,
+Quarters formed in the slice (attempt 4, not kept)
+   A change of the plan was reviewed before any layout (third round in the design review), then built and
+   drawn on the branch ``slice-formed-quarters`` (commit 9d6ccd9). There the phase lines carry the four 50%
+   clocks, gated with EN in ``pulse25``, and each slice forms its own quarters. Two 2:1 muxes select the start and stop clocks of the slice's I quarter,
    and two more those of its Q quarter. The stop clock passes one inverter, a NAND2 forms each quarter, and
    a NAND2 merges the two, so the quarter passes three driver stages and the switch after it is formed
-   instead of eight. Each attempt below is ``benches/dev/slice_check.sp`` (schematic, group clock gates on
-   ideal 50% clocks, eight mixer inputs on each line). The arc is the bottom-plate arc of a slice on in one
+   instead of eight. Each run below is that branch's ``benches/dev/slice_check.sp`` (schematic, group clock gates
+   on ideal 50% clocks, eight mixer inputs on each line). The arc is the bottom-plate arc of a slice on in one
    quarter at half of VDDA, the two-quarter arc that of a slice on in two adjacent quarters, and the
    overlap is the delay from a start clock rising to the stop inverter falling at the quarter gate inputs.
 
-Quarter gate as one AOI22 (attempt 1)
+Quarter gate as one AOI22
    One AOI22 formed both quarters. The one-quarter arc was 139.7 ps at tt, 106.2 ps at ss_hot and 125.0 ps
    at ff_cold, so the pulse lived at ss_hot. The review found that its pull-up meets the other quarter's
    pair in a state that depends on the code class, so a diagonal arc ends a few picoseconds earlier than an
    axis arc and converter duty returns into the phase. It was replaced by a NAND2 for each quarter and a
    merging NAND2.
 
-NAND2 quarter gates with equal edges (attempt 2)
+NAND2 quarter gates with equal edges
    With equal edges at tt the select pulse was 102.4 ps at tt, and the arc 91.5 ps. At ss_hot and ss_cold
    the select node peaked at 0.78 V and the pulse died again, because the three driver stages take about
    40 ps off a quarter at ss_hot.
 
-Widened quarter gates (attempt 3)
+Widened quarter gates
    The start stack of the quarter NAND2 and the pull-up of the merging NAND2 were made stronger than the
    devices that end the pulse. Seven sizings gave one-quarter arcs from 126 to 258 ps at tt. The sizing in use
    gives 138.5 ps at tt, 133.8 ps at ss_hot, 141.8 ps at ss_cold and 125.4 ps at ff_cold, with two-quarter
@@ -280,9 +279,7 @@ On-arc budget
    the arc is 36 ps (tt) to 39 ps (ss_cold) longer than a quarter, against a budget of a quarter plus the
    overlap within 10 ps. The overlap is one inverter delay behind a slow mux edge, and each attempt to
    shorten it narrowed the ss_hot pulse towards the point where the drivers lose it. The arcs of the four
-   quarters agree within 0.03 ps in the schematic. A longer arc lifts the axis codes above the diagonal ones
-   and is followed by the model, which takes its on-arc from the slice run. The budget stays open in
-   ``signoff/pending``.
+   quarters agree within 0.03 ps in the schematic.
 
 Phase-line duty
    The quarter gate needs its stop inverter output high again before the next start edge arrives, and its start
@@ -290,7 +287,7 @@ Phase-line duty
    around 54%. At ss_hot (``slice_check.sp`` with the clock duty set) the arc was 101.7 ps at a line duty of
    44.6%, 129.7 ps at 50.4%, 134.3 ps at 55.9% and 108.8 ps at 59.7%. The first group clock gate added 3.7% to
    the duty of the leaves, which put the lines at 57.2% at ss_hot and 57.3% at tt (``lo_gen.sp``). The gate was
-   resized to add little, and the lines now sit at 53.8% at ss_hot, 49.2% at ss_cold and 55.4% at tt. A weaker
+   resized to add little, and the lines then sat at 53.8% at ss_hot, 49.2% at ss_cold and 55.4% at tt. A weaker
    start pull-up in the quarter gate moved the window down and lost the pulse at 61.9%, and a stronger stop
    inverter widened the window but gave 152 ps arcs at tt, so neither was kept.
 
@@ -298,18 +295,27 @@ Slice mismatch
    ``benches/dev/slice_mismatch.tcl`` runs eight slices on in quarter 1, driven by two group clock gates from
    ideal clocks, with the kit's mismatch models and ten fixed seeds at ss_cold (schematic). The arc centre of a
    slice at its switch gate has a sigma of 4.4 ps about the mean of its sample and its width a sigma of 14 ps.
-   Over 32 slices that is about 2.1 deg at three sigma. The run mixes slice and group gate mismatch, and seven
-   of its ten seeds ran before the group gate was resized, so it is an estimate. No row carries it, because
-   ``lo_quadrature_mismatch`` is defined on the leaf edges.
+   Over 32 slices that is about 2.1 deg at three sigma. The run mixes slice and group gate mismatch, and some
+   of its seeds ran before the group gate was resized, so it is an estimate.
 
 Output power at ss_hot (schematic)
-   With the sizes in use ``tx_phases`` on the schematic gives 2.84 dBm on the axes and -0.05 dBm on the
+   With the sizes of the branch ``tx_phases`` on the schematic gave 2.84 dBm on the axes and -0.05 dBm on the
    diagonals at ss_hot, 8 phases, 3.39 deg and 40.8%, and 4.34 and 2.13 dBm at tt. The diagonal arcs are about
    270 ps at ss_hot against 205 ps, because the overlap and the widening that keep the one-quarter pulse alive
    lengthen them too, and that costs the diagonal about 1.2 dB. Two changes were tried on the schematic at
    ss_hot. A switch 1.5 times wider with a stronger last driver stage gave -1.63 dBm at 90 deg and 13.5 deg of
    phase error, and a stronger stop inverter (a shorter overlap) lost the 90 deg code (7 phases, 14.2 deg).
-   In both the quarter 4 pulse came near the point where the driver loses it, so the sizes in use stayed.
+   In both the quarter 4 pulse came near the point where the driver loses it, so the sizes stayed.
+
+Slice-formed quarters on the extracted array
+   The drawn slice of this attempt has a pitch of 17.42 µm, and its small mux and gate devices carry 2 to 6 fF
+   of wiring each (3.1 fF on a mixer output, 2.1 fF on its middle node, 4.6 fF on a quarter gate output,
+   ``signoff extract``). With the extracted array ``tx_phases`` gave 1 good phase of 8 at ss_hot (the
+   one-quarter pulse died again), and at tt 8 phases, 0.59 dBm, 31.7% and 15.2 deg of phase error, with the
+   180 deg code 2.5 dB below the 0 deg code and 39.2 mW. The slice check with those wiring loads lost the
+   pulse at ss_hot, and sizings that kept it gave arcs of 171 to 206 ps there, which would cost the diagonal
+   codes more than a decibel. The attempt was set aside with these figures, and the circuit in use is again the
+   group pulse gates and the combiner slice, whose extracted array meets the rows at tt and ff_cold.
 
 Axis against diagonal phase
    The phase deviations alternate between the axis codes (+3.5 deg) and the diagonal codes (-3.3 to -3.8
@@ -478,8 +484,8 @@ Wider quarter pulses (attempt 2 on the tt phase error)
    period at tt. At ss_hot the wider pulse does not revive the array: in the slice transient no bottom plate
    leaves ground.
 
-Redraw for the slice-formed quarters
-   The new slice has about 80 devices against 38, and the pitch grew from 8.4 µm to 17.42 µm (array 595.3 by
+Redraw for the slice-formed quarters (branch ``slice-formed-quarters``, not in use)
+   That slice has about 80 devices against 38, and the pitch grew from 8.4 µm to 17.42 µm (array 595.3 by
    40.8 µm, ``signoff run signoff/slice_array.toml``). The I half of a slice (two muxes, the stop inverter and
    the quarter gate) is drawn once as its own cell and placed again mirrored for Q, with the merge gate on the
    centre line and the driver, switch and capacitor below. Each group's lines run on Metal3 in the order PH1 to
@@ -593,8 +599,7 @@ both taken as the RMS voltage from 6 to 12 ns.
 (schematic, whole circuit) on a copy whose array has
 quarter p on NAND4 stack position p - 1 in every slice. Its phase error was 10.7°, against 2.0° with the
 rotated order in the same bench at tt, and its output power spread from 0.84 to 4.75 dBm against 1.27 to
-4.44 dBm. The rotation stayed until the third review round, whose slice needs none, and the target and its
-script were then removed.
+4.44 dBm. The rotation stays.
 
 The slice charge was taken with the first-cut switch (4/11 µm) driven by ideal 112 ps pulses. Its drain share
 (29 to 38%) is the budget that the array efficiency row depends on, against the plan's 3 to 4 fF per µm of

@@ -30,8 +30,9 @@ stands in ``signoff/pending``.
        position is 6 to 16 ps later, giving 1.3 to 4 deg of phase error at the full codes.
      - serious
      - Quarter p drives NAND4 stack position (p + k) mod 4 in slice k.
-     - Row ``phase_error`` at every corner. The third round replaced the NAND4 by muxes and gates that are
-       symmetric in their own stacks and dropped the rotation (finding 23).
+     - Row ``phase_error`` at every corner. ``make review_unrotated CORNER=...`` runs ``tx_phases`` on a copy
+       whose array has every slice in one order, for comparison. Its result is recorded in the design notes.
+       At ss the whole circuit does not run yet, so the ss comparison is open.
    * - 3
      - ss or ff_cold, converter at 48% duty and 92 ps leaves. An 8 to 10 ps gap at each handover lets the
        NAND4 inputs all be high for 17 to 37 ps, so shared slices dip.
@@ -166,11 +167,14 @@ Third round: quarters formed in the slice
 -----------------------------------------
 
 The second plan still lost the quarter at ss_hot and ss_cold, in the eight stages between the pulse gate and
-the switch. The plan then moved the forming into each slice. The phase lines carry the four 50% clocks gated
-with EN, each slice selects the start and stop clocks of its I and Q quarters in four 2:1 muxes, inverts the
-stop clocks, and forms the quarter right before its driver. The combiner rotation was dropped, because every
-mux and gate is symmetric in its own stacks. One reviewer who had no part in the design worked cases through
-the change with only the specification, the plan and the change in hand, before the array was redrawn.
+the switch. A change of the plan moved the forming into each slice. The phase lines carry the four 50% clocks
+gated with EN, each slice selects the start and stop clocks of its I and Q quarters in four 2:1 muxes, inverts
+the stop clocks, and forms the quarter right before its driver. The combiner rotation was dropped, because
+every mux and gate is symmetric in its own stacks. One reviewer who had no part in the design worked cases
+through the change with only the specification, the plan and the change in hand, before the array was
+redrawn. The change was then built and drawn on the branch ``slice-formed-quarters``, and set aside when its
+extracted array lost the quarter at ss_hot again and gave 15.2 deg of phase error at tt (design notes). The
+findings below and their runs belong to that branch. The circuit in use keeps the second plan.
 
 .. list-table::
    :header-rows: 1
@@ -200,8 +204,7 @@ the change with only the specification, the plan and the change in hand, before 
      - serious
      - *Open.* The row ``lo_quadrature_mismatch`` is defined on the leaf edges and stays so.
      - ``benches/dev/slice_mismatch.tcl`` at ss_cold (schematic, ten seeds) estimates the slices' share at
-       about 2 deg at three sigma (design notes, slice mismatch). No row carries it, and the item stands in
-       ``signoff/pending``.
+       about 2 deg at three sigma (design notes, slice mismatch). No row carries it.
    * - 22
      - ss_hot, 0 deg full code. The formed quarter may still narrow to nothing in the driver.
      - serious
