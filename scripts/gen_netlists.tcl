@@ -4,11 +4,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set period 409.836e-12
 set edge 50e-12
-
-# The load settles within a quarter cycle (L/R about 90 ps), so one cycle after a code change is enough
 set start_cycles 10
-set settle_cycles 1
-set measure_cycles 2
+set settle_cycles 2
+set measure_cycles 3
 
 proc names {prefix} {
     set list {}

@@ -25,7 +25,7 @@ proc make_tx_phases_record {path schedule {dead {}} {arc_step 4e-12}} {
         set flat 0
         foreach row $rows {
             lassign $row i q start
-            if {$t >= $start - $period / 2} {
+            if {$t >= $start - 2 * $period} {
                 set amplitude [expr {[lsearch -exact $dead "$i $q"] >= 0 ? 0.0 : 0.45}]
                 set phase [expr {atan2($q, $i)}]
                 set active [lsearch -all -not -exact [rf::quarter_codes [expr {int($i)}] [expr {int($q)}]] 0]
