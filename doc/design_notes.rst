@@ -146,6 +146,14 @@ Sub-resolution steps in a dead LO
    of the rows that print one time and still refuses a time that goes back; the faulty copy then prints
    ``start_ns = 103.4`` at tt (above the 100 ns limit) from ``signoff sim`` of ``lo_startup``.
 
+Shorter code slots
+   To cut the CI time, each code was given one settling and two measured cycles instead of two and three
+   (commit 83deda4). In the CI of commit 8071816 (extracted array, tt) the phase error rose from 4.05 deg to
+   9.13 deg, with the first code (0 deg) 7.8 deg off and the last (315 deg) 9.1 deg off, the least output power
+   fell from 2.11 to 1.03 dBm and the least efficiency from 41.7% to 33.2%. The circuit was the same as in the
+   earlier runs, so one settling cycle does not settle the whole circuit after a code change. The slots went
+   back to two and three cycles, and that CI was stopped before it finished.
+
 Wire loads of the LO blocks
    The first cut carried estimated wire loads only on the tree, the array, the code lines and OUT. The divider
    outputs (5 fF), clock inputs (3 fF), converter outputs (4 fF) and pulse outputs (4 fF) now carry them too.
