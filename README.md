@@ -59,7 +59,10 @@ the quarter pulse on the drawn array, so the pulse gates make it wider than the 
 ss_hot and ss_cold the slice chain loses the one-quarter pulse, so the axis codes give no output, every
 transmitter figure is missed there, and the model has no on-arc to take. The LO quadrature error misses its
 limit at ss_hot and ss_cold, and the phase budget's goal is missed. The LO path itself runs at every corner,
-and the crossed corners (`make crossed`) show the same picture. The rows that are not met are listed with
+and the crossed corners (`make crossed`) show the same picture. A slice that forms its quarters from two 50%
+clocks right before its driver kept the pulse at ss_hot on the schematic, but its drawn and extracted array lost
+it again and gave 15.2° of phase error at tt. It is kept on the branch `slice-formed-quarters` and described in
+the design notes, and the circuit here is unchanged. The rows that are not met are listed with
 their reasons in `signoff/pending`, and the failures and attempts behind them in `doc/design_notes.rst`.
 
 ## Getting started
