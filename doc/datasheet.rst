@@ -387,7 +387,8 @@ Known limitations
 
 - At ss_hot and ss_cold the slice chain loses the one-quarter pulse at 1.08 V with slow transistors, so the
   axis codes give no output. Every transmitter row is missed there, and the model has no parameters there.
-  Forming the quarter at the last stage before the switch from two wide signals is the planned remedy.
+  A slice that forms the quarter right before its driver from two 50% clocks kept the pulse at ss_hot on the
+  schematic, but lost it on its extracted array (design notes), so it is not in this circuit.
 - The LO quadrature error, mean plus three sigma of 20 samples, is 6.05° at ss_hot and 5.96° at ss_cold against
   5°.
 - The sum of the worst phase error and the worst LO quadrature error over the corners, the goal of the phase
