@@ -28,8 +28,9 @@ whole-circuit bench simulates its extracted netlist.
 ## Results
 
 Every figure below names its source. "Runs" are `signoff sim signoff/gayal_quad.toml BENCH --corner CORNER` of
-commit 539e3dc (the commits after it change only documents and the list of open items), the whole circuit with the
-extracted array. "CI" is the fresh-clone `.ci/run` of commit b23d83a, which has the same circuit and benches.
+commit 539e3dc, the whole circuit with the extracted array. "CI" is the fresh-clone `.ci/run` of commit b23d83a,
+which has the same circuit and benches. The fresh-clone `.ci/run` of commit 1b03aaf, whose circuit and benches
+are again the same, gave the same transmitter, LO and model figures at every corner.
 "Array alone" is `signoff run signoff/slice_array.toml` on the drawn array. The LO figures come from schematic LO blocks, as do all blocks but the array. Limits are the
 specification's. `doc/datasheet.rst` gives the same table with the curves.
 
