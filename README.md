@@ -30,7 +30,8 @@ whole-circuit bench simulates its extracted netlist.
 Every figure below names its source. "Runs" are `signoff sim signoff/gayal_quad.toml BENCH --corner CORNER` of
 commit 539e3dc, the whole circuit with the extracted array. "CI" is the fresh-clone `.ci/run` of commit b23d83a,
 which has the same circuit and benches. The fresh-clone `.ci/run` of commit 1b03aaf, whose circuit and benches
-are again the same, gave the same transmitter, LO and model figures at every corner.
+are again the same, gave the same transmitter, start-up and model figures at every corner and the same worst
+LO quadrature error (6.05° at ss_hot).
 "Array alone" is `signoff run signoff/slice_array.toml` on the drawn array. The LO figures come from schematic LO blocks, as do all blocks but the array. Limits are the
 specification's. `doc/datasheet.rst` gives the same table with the curves.
 
