@@ -154,6 +154,13 @@ Shorter code slots
    earlier runs, so one settling cycle does not settle the whole circuit after a code change. The slots went
    back to two and three cycles, and that CI was stopped before it finished.
 
+tx_phases on the schematic
+   ``benches/tx_phases.sp`` saves the bottom plates of slices 0 to 3 by their flat extracted names
+   (``xdut.xarray.xs0_bottom``), so ``signoff sim ... tx_phases --schematic`` stops with "no such vector"
+   after the whole transient, and a first schematic run of the branch at ss_hot and tt was lost that way. The
+   schematic runs in these notes used a copy of the tree with the names changed to ``xs0.bottom``, as the
+   unrotated review script does. The deck itself was left as it is, because CI runs it on the extracted array.
+
 Wire loads of the LO blocks
    The first cut carried estimated wire loads only on the tree, the array, the code lines and OUT. The divider
    outputs (5 fF), clock inputs (3 fF), converter outputs (4 fF) and pulse outputs (4 fF) now carry them too.
@@ -253,8 +260,8 @@ Why sizing cannot close the slow corners
 Quarters formed in the slice (attempt 4, not kept)
    A change of the plan was reviewed before any layout (third round in the design review), then built and
    drawn on the branch ``slice-formed-quarters`` (commit 9d6ccd9). There the phase lines carry the four 50%
-   clocks, gated with EN in ``pulse25``, and each slice forms its own quarters. Two 2:1 muxes select the start and stop clocks of the slice's I quarter,
-   and two more those of its Q quarter. The stop clock passes one inverter, a NAND2 forms each quarter, and
+   clocks, gated with EN in ``pulse25``, and each slice forms its own quarters. Two 2:1 muxes select the start
+   and stop clocks of the slice's I quarter, and two more those of its Q quarter. The stop clock passes one inverter, a NAND2 forms each quarter, and
    a NAND2 merges the two, so the quarter passes three driver stages and the switch after it is formed
    instead of eight. Each run below is that branch's ``benches/dev/slice_check.sp`` (schematic, group clock gates
    on ideal 50% clocks, eight mixer inputs on each line). The arc is the bottom-plate arc of a slice on in one
@@ -275,16 +282,16 @@ NAND2 quarter gates with equal edges
 
 Widened quarter gates
    The start stack of the quarter NAND2 and the pull-up of the merging NAND2 were made stronger than the
-   devices that end the pulse. Seven sizings gave one-quarter arcs from 126 to 258 ps at tt. The sizing in use
-   gives 138.5 ps at tt, 133.8 ps at ss_hot, 141.8 ps at ss_cold and 125.4 ps at ff_cold, with two-quarter
+   devices that end the pulse. Seven sizings gave one-quarter arcs from 126 to 258 ps at tt. The sizing kept
+   on the branch gave 138.5 ps at tt, 133.8 ps at ss_hot, 141.8 ps at ss_cold and 125.4 ps at ff_cold, with two-quarter
    arcs of 241.5, 270.8 and 274.2 ps at tt, ss_hot and ss_cold and 227.4 ps at ff_cold. The mixers and the
    second mux level were made smaller at the same time, because a 50% clock needs no fast edge, and a slice
    on in one quarter draws 442 µW from VDD at tt. A stronger stop inverter cut the overlap by only 3 to 6 ps,
    and at ss_hot it lost the pulse (select 125.6 ps, drive 56.9 ps), so it was not kept.
 
 On-arc budget
-   The overlap is 35.3 ps at tt, 56.5 ps at ss_hot and 23.6 ps at ff_cold, outside the plan's 5 to 20 ps, and
-   the arc is 36 ps (tt) to 39 ps (ss_cold) longer than a quarter, against a budget of a quarter plus the
+   The overlap was 35.3 ps at tt, 56.5 ps at ss_hot and 23.6 ps at ff_cold, outside the plan's 5 to 20 ps, and
+   the arc was 36 ps (tt) to 39 ps (ss_cold) longer than a quarter, against a budget of a quarter plus the
    overlap within 10 ps. The overlap is one inverter delay behind a slow mux edge, and each attempt to
    shorten it narrowed the ss_hot pulse towards the point where the drivers lose it. The arcs of the four
    quarters agree within 0.03 ps in the schematic.
@@ -300,7 +307,7 @@ Phase-line duty
    inverter widened the window but gave 152 ps arcs at tt, so neither was kept.
 
 Slice mismatch
-   ``benches/dev/slice_mismatch.tcl`` runs eight slices on in quarter 1, driven by two group clock gates from
+   The branch's ``benches/dev/slice_mismatch.tcl`` runs eight slices on in quarter 1, driven by two group clock gates from
    ideal clocks, with the kit's mismatch models and ten fixed seeds at ss_cold (schematic). The arc centre of a
    slice at its switch gate has a sigma of 4.4 ps about the mean of its sample and its width a sigma of 14 ps.
    Over 32 slices that is about 2.1 deg at three sigma. The run mixes slice and group gate mismatch, and some
@@ -320,7 +327,8 @@ Slice-formed quarters on the extracted array
    of wiring each (3.1 fF on a mixer output, 2.1 fF on its middle node, 4.6 fF on a quarter gate output,
    ``signoff extract``). With the extracted array ``tx_phases`` gave 1 good phase of 8 at ss_hot (the
    one-quarter pulse died again), and at tt 8 phases, 0.59 dBm, 31.7% and 15.2 deg of phase error, with the
-   180 deg code 2.5 dB below the 0 deg code and 39.2 mW. The slice check with those wiring loads lost the
+   180 deg code 2.5 dB below the 0 deg code and 39.2 mW. The branch's slice check with those wiring loads
+   (commit 9d6ccd9) lost the
    pulse at ss_hot, and sizings that kept it gave arcs of 171 to 206 ps there, which would cost the diagonal
    codes more than a decibel. The attempt was set aside with these figures, and the circuit in use is again the
    group pulse gates and the combiner slice, whose extracted array meets the rows at tt and ff_cold.
