@@ -35,21 +35,21 @@ xm11 amp_b amp_a foot VSS sg13_lv_nmos w=0.4u l=0.13u ; matched to xm9
 xm12 amp_b amp_a VDD VDD sg13_lv_pmos w=0.8u l=0.13u  ; matched to xm10
 
 * restore both sides
-xm13 buf_a amp_a VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 ; with xm14 sets the duty, 47 to 56% over the corners
-xm14 buf_a amp_a VDD VDD sg13_lv_pmos w=6u l=0.13u   ; 2.4 times xm13
-xm15 buf_b amp_b VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 ; matched to xm13
-xm16 buf_b amp_b VDD VDD sg13_lv_pmos w=6u l=0.13u   ; matched to xm14
+xm13 buf_a amp_a VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  ; its threshold on the slow amp_a rise leads the edge mismatch
+xm14 buf_a amp_a VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 ; 2.4 times xm13, with it sets the duty, 47 to 56% over the corners
+xm15 buf_b amp_b VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  ; matched to xm13
+xm16 buf_b amp_b VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 ; matched to xm14
 
 * Cross-couple the buffer outputs with NMOS only. This lifts the ss_cold duty by about 9 %, and with
 * EN low both nodes sit low, so no keeper current flows.
-xm17 buf_a buf_b VSS VSS sg13_lv_nmos w=1u l=0.13u ; two fifths of xm13
-xm18 buf_b buf_a VSS VSS sg13_lv_nmos w=1u l=0.13u ; matched to xm17
+xm17 buf_a buf_b VSS VSS sg13_lv_nmos w=2u l=0.13u ; two fifths of xm13
+xm18 buf_b buf_a VSS VSS sg13_lv_nmos w=2u l=0.13u ; matched to xm17
 
 * drive the pulse gates
-xm19 OUT buf_a VSS VSS sg13_lv_nmos w=3u l=0.13u     ; fanout 3 into a NAND and a NOR input
-xm20 OUT buf_a VDD VDD sg13_lv_pmos w=7.5u l=0.13u   ; strong, the rising edge sets the pulse timing
-xm21 spare buf_b VSS VSS sg13_lv_nmos w=3u l=0.13u   ; loads buf_b as xm19 loads buf_a
-xm22 spare buf_b VDD VDD sg13_lv_pmos w=7.5u l=0.13u ; matched to xm20
+xm19 OUT buf_a VSS VSS sg13_lv_nmos w=4u l=0.18u ng=2    ; long channel, so length mismatch moves the slow root edge less
+xm20 OUT buf_a VDD VDD sg13_lv_pmos w=10.5u l=0.18u ng=2 ; strong, the rising edge sets the pulse timing
+xm21 spare buf_b VSS VSS sg13_lv_nmos w=4u l=0.18u ng=2  ; loads buf_b as xm19 loads buf_a
+xm22 spare buf_b VDD VDD sg13_lv_pmos w=10.5u l=0.18u ng=2 ; matched to xm20
 
 * Estimated wire load
 xwout OUT VSS cparasitic c=4f  $ 20 um to a start and a stop input of the pulse gates

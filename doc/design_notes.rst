@@ -211,9 +211,64 @@ Mismatch by block
    clock amplitude ramped. The slow corners stay open.
 
 Overlap at the mixer inputs
-   Over all samples the overlap of adjacent pulses spreads from 9.3 to 19.5 ps at tt, 4.98 to 22.7 ps at
-   ss_hot, 6.3 to 24.1 ps at ss_cold and 7.3 to 14.3 ps at ff_cold. The slow corners leave the 5 to 20 ps
-   window of the plan.
+   Before the pulse gates were resized for the narrowing in the drawn slice chain, the overlap of adjacent
+   pulses spread over all samples from 9.3 to 19.5 ps at tt, 4.98 to 22.7 ps at ss_hot, 6.3 to 24.1 ps at
+   ss_cold and 7.3 to 14.3 ps at ff_cold. The resized gates widen it on purpose (the README gives the current
+   ranges), so every corner but ff_cold now leaves the 5 to 20 ps window of the plan.
+
+Converter mismatch at ss_hot
+   With the sizes of commit 4858789, ``lo_mismatch`` gave 6.05 deg at ss_hot. The split by block was run again
+   there, each row on a copy of the cells with ``mm_ok=0`` on every device outside the block (``signoff sim
+   ... lo_mismatch --corner ss_hot``, 20 samples, schematic). It gave 1.16 deg for the divider, 6.58 deg for
+   the converters, 2.11 deg for the trees and 1.32 deg for the pulse gates. Within a converter the preamplifier
+   pair and its loads gave 1.61 deg, the amplifier stage 2.05 deg, the two buffers with their cross-coupled
+   NMOS 3.87 deg (their NMOS alone 3.67 deg) and the output inverters 2.71 deg. A 10 mV source in series with
+   one gate at a time (``lo_gen.sp`` at ss_hot) moved the LI rising edge by 1.95 ps for the buffer NMOS,
+   2.3 ps for the amplifier PMOS and 1.1 ps for the output PMOS, and by under 0.5 ps for every other device.
+   The LI edge comes 237 ps after the divider crossing there, and the buffer NMOS switches on the amp_a rise
+   of about 7 mV/ps, so its 6.8 mV threshold sigma costs about 1.3 ps.
+
+   Each attempt below is the ss_hot figure of the same bench on a copy with the change.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change to the converter or tree
+        - ss_hot (deg)
+      * - Buffer NMOS doubled, buffer PMOS and output NMOS halved, so that only the rising edge is fast
+        - LO stops in every sample
+      * - Amplifier stage and its coupling capacitors doubled
+        - 9.10
+      * - Output inverter driven from amp_b, buffers removed
+        - 12.2
+      * - Buffer NMOS at 0.26 um (4 and 6 um wide)
+        - LO stops in 11 and 20 of 20 samples
+      * - Buffers doubled
+        - 5.02
+      * - Buffers tripled
+        - 5.51
+      * - Buffers doubled, output inverters 1.5 times wider
+        - 5.06
+      * - Buffers doubled, amplifier stage 1.5 times wider
+        - 5.22
+      * - Buffers doubled, output inverters at 0.18 um (kept)
+        - 4.97
+      * - As kept, tree root at 0.18 um
+        - LO stops in 17 of 20 samples
+      * - As kept, tree root 1.5 times wider
+        - 4.85 (5.25 at ss_cold)
+      * - As kept, tree root twice and output inverters twice as wide
+        - 5.15 (5.77 at ss_cold)
+
+   A longer channel could not go into the buffers or the tree root, because the pulse gates need the leaf duty
+   inside a narrow window at ss_hot, and the LO stopped whenever a change moved it. Removing the cross-coupled buffers made the error worse, because they make each output edge
+   depend on both sides of the amplifier stage. With the kept change the LO error is 4.97 deg at ss_hot, 5.16
+   deg at ss_cold, 3.78 deg at tt and 2.51 deg at ff_cold (same bench and copies), and the converters draw 6.75
+   mW at tt against 5.74 mW before (``lo_gen.sp``). The ss_cold figure still misses the limit. The split by
+   block at ss_cold with the kept change gives 1.97 deg for the divider with its clock input and bias, 2.89 deg
+   for the converters, 1.71 deg for the tree roots, 0.78 deg for the leaves and 1.17 deg for the pulse gates.
+   What is left is spread over several shared stages, and every attempt above to take more out of the
+   converters or the roots gave no gain there, so the row stays open with its best figure.
 
 Local pulse forming
 -------------------
@@ -344,11 +399,13 @@ Axis against diagonal phase
    reduce it (attempt 1 on the tt phase error, below).
 
 Power by block
-   ``make power_split`` (schematic, tt, full code on the I axis) gives the lo_bias, ck_input and divider
-   1.93 mW, the converters 5.09 mW, the trees 5.91 mW, the pulse gates 6.21 mW, the slice mixers and drivers
-   11.19 mW and the array on VDDA 4.03 mW, 34.4 mW in all. The plan's budget is 2.5, 3.5, 5, 4, 10 and 5 mW
-   (30 mW). The converters, pulse gates and slice drivers are over their shares, and the margin to the
-   specification's 40 mW is about 5.6 mW instead of 10.
+   ``make power_split`` (schematic, tt) with the converter sizes of the entry on converter mismatch gives, at
+   full code on the I axis, the lo_bias, ck_input and divider 1.93 mW, the converters 6.74 mW, the trees
+   5.73 mW, the pulse gates 6.12 mW, the slice mixers and drivers 11.25 mW and the array on VDDA 4.42 mW,
+   36.2 mW in all. At the diagonal full code (22, 22) it gives 32.8 mW, with 8.57 mW in the slices. The
+   plan's budget is 2.5, 3.5, 5, 4, 10 and 5 mW (30 mW). The converters, pulse gates and slice drivers are
+   over their shares, and the margin to the specification's 40 mW is about 3.8 mW on the schematic instead of
+   10.
 
 Crossed corners
 ---------------
