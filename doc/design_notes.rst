@@ -413,7 +413,8 @@ Crossed corners
 ``make crossed`` runs the shortest bench of each block once at the crossings that the operating ranges allow,
 outside CI, on the schematic: ss_cold_hv (ss, 1.32 V, -40 °C, resistors and capacitors wcs), ff_hot_lv (ff,
 1.08 V, 85 °C, bcs), ss_hot_bcs (ss, 1.08 V, 85 °C, bcs) and ff_cold_wcs (ff, 1.32 V, -40 °C, wcs). The
-sign-off corners stay as they are.
+sign-off corners stay as they are. The table below is the run of commit 33af6f7, with the doubled converter
+buffers.
 
 .. list-table::
    :header-rows: 1
@@ -424,35 +425,35 @@ sign-off corners stay as they are.
      - ss_hot_bcs
      - ff_cold_wcs
    * - Divider output frequency, GHz (``lo_gen.sp``)
-     - 2.439
+     - 2.440
      - 2.440
      - 2.440
      - 2.439
    * - LI duty cycle, % (``lo_gen.sp``)
-     - 53.0
-     - 55.1
-     - 48.6
-     - 54.9
+     - 54.5
+     - 55.5
+     - 49.2
+     - 57.1
    * - Skew of the four trees at the leaves, ps (``lo_gen.sp``)
-     - 0.008
-     - 0.024
-     - 0.018
-     - 0.089
+     - 0.063
+     - 0.034
+     - 0.005
+     - 0.121
    * - Overlap of adjacent pulses at a group, ps (``tree_check.sp``)
-     - 16.3
-     - 14.1
-     - 18.2
-     - 10.4
+     - 26.2
+     - 24.6
+     - 34.7
+     - 17.2
    * - Pulse level with EN low, mV (``lo_gen.sp``)
-     - 0.47
-     - 0.46
-     - 0.41
-     - 0.53
+     - 0.45
+     - 0.45
+     - 0.40
+     - 0.50
    * - LO power without the slices, mW (``lo_gen.sp``, generator + converters + trees + pulse gates)
-     - 24.4
-     - 17.3
-     - 14.8
-     - 26.9
+     - 26.1
+     - 18.5
+     - 16.0
+     - 28.7
    * - Slice on-arc error, mean of four positions, ps (``slice_check.sp``)
      - +2.4
      - -1.9
@@ -468,7 +469,8 @@ The LO path works at every crossing. The slice loses the one-quarter pulse at ss
 sign-off corners ss_hot and ss_cold, because the supply is at 1.08 V with slow transistors, which the
 section on local pulse forming explains. At 1.32 V the slow transistors pass it (ss_cold_hv). No crossing
 failed that the sign-off corners do not already fail, so no new row was added, and the slow-corner failure
-stays open in ``signoff/pending``.
+stays open in ``signoff/pending``. The group overlap exceeds the plan's 20 ps at three crossings, as it does at
+tt, ss_hot and ss_cold, because the pulse gates widen the pulse for the drawn slice chain.
 
 Drawn array
 -----------
