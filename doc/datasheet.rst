@@ -114,11 +114,12 @@ charge to redistribution there. The price is even harmonics on the axes (see Har
 Results
 -------
 
-Limits are the specification's. "Runs" are ``signoff sim signoff/gayal_quad.toml BENCH --corner CORNER`` of
-commit 539e3dc (the commits after it change only documents and the list of open items), with the extracted array. "CI"
-is the fresh-clone ``.ci/run`` of commit b23d83a, which has the same circuit and benches. "Array alone" is ``signoff run signoff/slice_array.toml`` on the
-drawn array. A slow corner marked "no output" is one where the slice chain loses the one-quarter pulse, so
-the axis codes give no output (see Known limitations).
+Limits are the specification's. "CI" is the fresh-clone ``.ci/run`` of commit 33af6f7, with the extracted
+array. In that run ``tx_backoff`` at ff_cold did not finish within its 40-minute time-out, so its two figures
+there come from a ``signoff sim signoff/gayal_quad.toml tx_backoff --corner ff_cold`` of the same circuit
+("run"). "Array alone" is ``signoff run signoff/slice_array.toml`` on the drawn array in the same CI. A slow
+corner marked "no output" is one where the slice chain loses the one-quarter pulse, so the axis codes give no
+output (see Known limitations).
 
 .. list-table::
    :header-rows: 1
@@ -129,109 +130,109 @@ the axis codes give no output (see Known limitations).
      - ss_hot
      - ss_cold
      - ff_cold
-   * - Good phases of eight (tx_phases; extracted, runs, CI at ss_hot and ss_cold)
+   * - Good phases of eight (tx_phases; extracted, CI)
      - at least 8
      - 8
      - 0
      - 0
      - 8
-   * - Output power, least of eight phases (tx_phases; extracted)
+   * - Output power, least of eight phases (tx_phases; extracted, CI)
      - at least 0 dBm
-     - 2.11 dBm
+     - 2.10 dBm
      - no output
      - no output
      - 3.19 dBm
-   * - Array efficiency, least of eight phases (tx_phases; extracted)
+   * - Array efficiency, least of eight phases (tx_phases; extracted, CI)
      - at least 30%
-     - 41.7%
+     - 41.6%
      - no output
      - no output
      - 42.0%
-   * - Output-phase error (tx_phases; extracted)
+   * - Output-phase error (tx_phases; extracted, CI)
      - at most 5°
-     - 4.05°
+     - 4.06°
      - 180° printed, no output
      - 180° printed, no output
-     - 1.13°
-   * - Total supply power at full code (tx_phases; extracted)
+     - 1.10°
+   * - Total supply power at full code (tx_phases; extracted, CI)
      - at most 40 mW at tt
-     - 36.9 mW
+     - 37.9 mW
      -
      -
-     - 48.4 mW (not judged)
-   * - Bottom-plate on-arc at full code, mean of four positions and spread (tx_phases; extracted)
+     - 49.7 mW (not judged)
+   * - Bottom-plate on-arc at full code, mean of four positions and spread (tx_phases; extracted, CI)
      -
-     - 109.5 ps, 3.6 ps
-     -
-     -
-     - 116.5 ps, 1.3 ps
-   * - Axis against diagonal power (tx_phases; extracted)
+     - 109.7 ps, 3.6 ps
+     - no whole arc
+     - no whole arc
+     - 116.6 ps, 1.3 ps
+   * - Axis against diagonal power (tx_phases; extracted, CI)
      - +0.24 dB ideal
-     - +0.82 dB
+     - +0.84 dB
      -
      -
-     - +1.18 dB
-   * - AM-PM to 12 dB back-off (tx_backoff; extracted, runs, CI at ss_hot and ss_cold)
+     - +1.19 dB
+   * - AM-PM to 12 dB back-off (tx_backoff; extracted, CI, run at ff_cold)
      - at most 8°
-     - 6.89°
+     - 6.98°
      - 180° printed, no output
      - 180° printed, no output
-     - 3.64°
-   * - Array efficiency at 6 dB back-off, stretch (tx_backoff; extracted)
+     - 3.70°
+   * - Array efficiency at 6 dB back-off, stretch (tx_backoff; extracted, CI, run at ff_cold)
      - at least 20%
      - 21.4%
      - 0
      - 0
      - 22.7%
-   * - LO quadrature error, mean + 3σ of 20 samples (lo_mismatch; schematic LO, runs)
+   * - LO quadrature error, mean + 3σ of 20 samples (lo_mismatch; schematic LO, CI)
      - at most 5°
-     - 3.89°
-     - 6.05°
-     - 5.96°
+     - 3.78°
+     - 4.97°
+     - 5.16°
      - 2.51°
-   * - Overlap of adjacent pulses at the mixer inputs, 20 samples (lo_mismatch; schematic LO, runs)
+   * - Overlap of adjacent pulses at the mixer inputs, 20 samples (lo_mismatch; schematic LO, CI)
      - 5 to 20 ps in the plan
      - 19.2 to 30.3 ps
-     - 22.4 to 40.5 ps
-     - 22.5 to 40.8 ps
-     - 13.8 to 21.0 ps
+     - 22.8 to 39.8 ps
+     - 23.9 to 40.5 ps
+     - 13.7 to 20.9 ps
    * - LO lock after supply, enable or clock (lo_startup; schematic LO, CI)
      - at most 100 ns
      - 14.1 ns
-     - 17.4 ns
-     - 20.5 ns
+     - 18.8 ns
+     - 20.9 ns
      - 10.1 ns
-   * - Array efficiency of the drawn array alone (array_alone; extracted, array alone)
+   * - Array efficiency of the drawn array alone (array_alone; extracted, array alone in CI)
      - at least 30%
      - 42.2%
      - 0
      - 0
      - 42.3%
-   * - EVM of the 802.15.4 stream (evm; model, runs, CI at ff_cold)
+   * - EVM of the 802.15.4 stream (evm; model, CI)
      - at most -25 dB
      - -200 dB (floor)
      - no parameters
      - no parameters
      - -200 dB (floor)
-   * - Model against transistors, five codes at 0° (model_agreement; model and extracted, runs, CI at ff_cold)
+   * - Model against transistors, five codes at 0° (model_agreement; model and extracted, CI)
      - at most 0.5 dB
-     - 0.22 dB
+     - 0.23 dB
      - no parameters
      - no parameters
-     - 0.16 dB
-   * - Decoder bench failures and unknown outputs after reset (decoder_bench; RTL, ``signoff sim`` of bfdd1bc)
+     - 0.18 dB
+   * - Decoder bench failures and unknown outputs after reset (decoder_bench; RTL, CI)
      - 0 and 0
      - 0 and 0
      -
      -
      -
-   * - Decoder setup and hold slack, slow and fast corners with 5% derate (decoder_flow; routed, ``signoff sim`` of bfdd1bc)
+   * - Decoder setup and hold slack, slow and fast corners with 5% derate (decoder_flow; routed, CI)
      - at least 0 ns
      - 10.92 ns, 0.179 ns
      -
      -
      -
-   * - Decoder detailed-route violations (decoder_flow; routed, ``signoff sim`` of bfdd1bc)
+   * - Decoder detailed-route violations (decoder_flow; routed, CI)
      - 0
      - 0
      -
@@ -245,17 +246,18 @@ slice transient that gives the on-arc has no on-arc when the slice chain loses t
 Main curves
 -----------
 
-Output power and array efficiency against code at 0° and 45° (tx_backoff run at tt, extracted array):
+Output power and array efficiency against code at 0° and 45° (``tx_backoff`` at tt in the CI of commit 33af6f7,
+extracted array):
 
 .. image:: datasheet_backoff.png
 
-AM-PM, the phase change from full code against back-off (tx_backoff run at tt, extracted array). The largest
-change is 6.89° at (8, 0):
+AM-PM, the phase change from full code against back-off (``tx_backoff`` at tt in the same CI). The largest
+change is 6.98° at (8, 0):
 
 .. image:: datasheet_ampm.png
 
-Phase deviation and output power at the eight full codes (tx_phases run at tt, extracted array). The axis codes
-lead by 3.8 to 4.0° and the diagonal codes lag by 3.7 to 4.05°:
+Phase deviation and output power at the eight full codes (``tx_phases`` at tt in the same CI). The axis codes
+lead by 3.7 to 4.1° and the diagonal codes lag by 3.8 to 4.0°:
 
 .. image:: datasheet_phases.png
 
@@ -292,7 +294,7 @@ Edge rate
    fundamental by sinc(π·f·t_tr), 0.36 dB (Section VI of the same paper, equation 20). The timing of a
    switching slice also depends on how many others switch with it: on an axis at full code all 32 switch and
    the top plate follows them, on a diagonal ten slices hold the top plate. The diagonal codes lag the axis
-   codes by about 8° at tt, which gives the ±4° deviations of the 4.05° phase error. A 1.5 times stronger
+   codes by about 8° at tt, which gives the ±4° deviations of the 4.06° phase error (CI of 33af6f7). A 1.5 times stronger
    last driver stage did not reduce the lag in a schematic check, while the wider pulses below reduced it
    from about 14° to 8° (design notes).
 
@@ -303,10 +305,12 @@ LO generation
    combiner and four-stage driver, which narrow it on the drawn array. With 9 to 20 ps of overlap at the mixer
    inputs (CI of 6e350ea) the bottom-plate on-arc at full code was 82.9 ps at tt, and the axis codes fell
    1.27 dB below the diagonal ones with 6.97° of phase error. The pulse gate now makes the pulse wider. The
-   overlap at the mixer inputs is 19 to 30 ps at tt, and the on-arc is 109.5 ps, 7 ps above a quarter period.
-   The axis codes then lie 0.82 dB above the diagonal ones instead of 0.24 dB, mostly because an on-arc of
-   109.5 ps raises an axis code by 0.45 dB over exact quarters. At ss_hot and ss_cold the chain loses the
-   pulse altogether.
+   overlap at the mixer inputs is 19 to 30 ps at tt, and the on-arc is 109.7 ps, 7 ps above a quarter period
+   (CI of 33af6f7). The axis codes then lie 0.84 dB above the diagonal ones instead of 0.24 dB, mostly because
+   an on-arc this long raises an axis code by about 0.45 dB over exact quarters. At ss_hot and ss_cold the
+   chain loses the pulse altogether. Every slice shares the error of the divider, the four converters and the
+   tree roots, so the converters' buffers are twice their first width and their output inverters have 0.18 µm
+   channels, which took the LO quadrature error from 6.05° to 4.97° at ss_hot for 1 mW more at tt.
 
 Harmonics
 ---------
@@ -389,10 +393,12 @@ Known limitations
   axis codes give no output. Every transmitter row is missed there, and the model has no parameters there.
   A slice that forms the quarter right before its driver from two 50% clocks kept the pulse at ss_hot on the
   schematic, but lost it on its extracted array (design notes), so it is not in this circuit.
-- The LO quadrature error, mean plus three sigma of 20 samples, is 6.05° at ss_hot and 5.96° at ss_cold against
-  5°.
+- The LO quadrature error, mean plus three sigma of 20 samples, is 5.16° at ss_cold against 5°. It is 4.97° at
+  ss_hot, with little margin.
 - The sum of the worst phase error and the worst LO quadrature error over the corners, the goal of the phase
-  budget, is not met: 4.05° and 3.89° at tt alone.
+  budget, is not met: 4.06° and 3.78° at tt alone.
+- ``tx_backoff`` at ff_cold takes about 32 minutes on a machine that runs other simulations, close to its
+  40-minute time-out, which it overran in the CI of commit 33af6f7.
 - At tt the overlap of adjacent quarter pulses at the mixer inputs (19 to 30 ps) is wider than the plan's
   5 to 20 ps, because it makes up for the narrowing in the drawn slice chain.
 

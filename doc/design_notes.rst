@@ -154,6 +154,13 @@ Shorter code slots
    earlier runs, so one settling cycle does not settle the whole circuit after a code change. The slots went
    back to two and three cycles, and that CI was stopped before it finished.
 
+Sparse solver for the whole-circuit benches
+   ngspice 45 here is built with KLU but uses its own sparse solver unless ``.options klu`` is given. The
+   ``tx_phases`` run at tt on the circuit of commit 33af6f7 (extracted array) gave the same figures to the
+   sixth digit with KLU as without it (2.0976 dBm, 41.6131%, 4.05962 deg, 37.9058 mW). A 3 ns cut of the
+   deck that the CI of commit 1b03aaf ran at tt, both solvers run side by side, took 192 s with KLU against
+   243 s without. The option is not in the benches yet, because no CI run has been made with it.
+
 tx_phases on the schematic
    ``benches/tx_phases.sp`` saves the bottom plates of slices 0 to 3 by their flat extracted names
    (``xdut.xarray.xs0_bottom``), so ``signoff sim ... tx_phases --schematic`` stops with "no such vector"

@@ -27,45 +27,46 @@ whole-circuit bench simulates its extracted netlist.
 
 ## Results
 
-Every figure below names its source. "Runs" are `signoff sim signoff/gayal_quad.toml BENCH --corner CORNER` of
-commit 539e3dc, the whole circuit with the extracted array. "CI" is the fresh-clone `.ci/run` of commit b23d83a,
-which has the same circuit and benches. The fresh-clone `.ci/run` of commit 1b03aaf, whose circuit and benches
-are again the same, gave the same transmitter, start-up and model figures at every corner and the same worst
-LO quadrature error (6.05° at ss_hot).
-"Array alone" is `signoff run signoff/slice_array.toml` on the drawn array. The LO figures come from schematic LO blocks, as do all blocks but the array. Limits are the
-specification's. `doc/datasheet.rst` gives the same table with the curves.
+Every figure below names its source. "CI" is the fresh-clone `.ci/run` of commit 33af6f7, the whole circuit
+with the extracted array. In that run `tx_backoff` at ff_cold did not finish within its 40-minute time-out, so
+its two figures there come from a `signoff sim signoff/gayal_quad.toml tx_backoff --corner ff_cold` of the
+same circuit ("run"). "Array alone" is `signoff run signoff/slice_array.toml` on the drawn array in the same CI.
+The LO figures come from schematic LO blocks, as do all blocks but the array. Limits are the specification's.
+`doc/datasheet.rst` gives the same table with the curves.
 
 | Figure (bench, source) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Good phases of eight (tx_phases; runs, CI at ss_hot and ss_cold) | at least 8 | 8 | 0 | 0 | 8 |
-| Output power, least of eight phases (tx_phases) | at least 0 dBm | 2.11 dBm | no output on the axes | no output on the axes | 3.19 dBm |
-| Array efficiency, least of eight phases (tx_phases) | at least 30% | 41.7% | 0 | 0 | 42.0% |
-| Output-phase error (tx_phases) | at most 5° | 4.05° | 180° printed, axes dead | 180° printed, axes dead | 1.13° |
-| Total supply power at full code (tx_phases) | at most 40 mW, tt | 36.9 mW | | | 48.4 mW, not judged |
-| Bottom-plate on-arc, mean of four positions and spread (tx_phases) | | 109.5 ps, 3.6 ps | | | 116.5 ps, 1.3 ps |
-| Axis against diagonal power (tx_phases) | +0.24 dB ideal | +0.82 dB | | | +1.18 dB |
-| AM-PM to 12 dB back-off (tx_backoff; runs, CI at ss_hot and ss_cold) | at most 8° | 6.89° | 180° printed, axes dead | 180° printed, axes dead | 3.64° |
-| Array efficiency at 6 dB back-off, stretch (tx_backoff) | at least 20% | 21.4% | 0 | 0 | 22.7% |
-| LO quadrature error, mean + 3σ of 20 samples (lo_mismatch; runs) | at most 5° | 3.89° | 6.05° | 5.96° | 2.51° |
-| Overlap of adjacent pulses at the mixer inputs, 20 samples (lo_mismatch; runs) | 5 to 20 ps (plan) | 19.2 to 30.3 ps | 22.4 to 40.5 ps | 22.5 to 40.8 ps | 13.8 to 21.0 ps |
-| LO lock after supply, enable or clock (lo_startup; CI) | at most 100 ns | 14.1 ns | 17.4 ns | 20.5 ns | 10.1 ns |
+| Good phases of eight (tx_phases; CI) | at least 8 | 8 | 0 | 0 | 8 |
+| Output power, least of eight phases (tx_phases; CI) | at least 0 dBm | 2.10 dBm | no output on the axes | no output on the axes | 3.19 dBm |
+| Array efficiency, least of eight phases (tx_phases; CI) | at least 30% | 41.6% | 0 | 0 | 42.0% |
+| Output-phase error (tx_phases; CI) | at most 5° | 4.06° | 180° printed, axes dead | 180° printed, axes dead | 1.10° |
+| Total supply power at full code (tx_phases; CI) | at most 40 mW, tt | 37.9 mW | | | 49.7 mW, not judged |
+| Bottom-plate on-arc, mean of four positions and spread (tx_phases; CI) | | 109.7 ps, 3.6 ps | no whole arc | no whole arc | 116.6 ps, 1.3 ps |
+| Axis against diagonal power (tx_phases; CI) | +0.24 dB ideal | +0.84 dB | | | +1.19 dB |
+| AM-PM to 12 dB back-off (tx_backoff; CI, run at ff_cold) | at most 8° | 6.98° | 180° printed, axes dead | 180° printed, axes dead | 3.70° |
+| Array efficiency at 6 dB back-off, stretch (tx_backoff; CI, run at ff_cold) | at least 20% | 21.4% | 0 | 0 | 22.7% |
+| LO quadrature error, mean + 3σ of 20 samples (lo_mismatch; CI) | at most 5° | 3.78° | 4.97° | 5.16° | 2.51° |
+| Overlap of adjacent pulses at the mixer inputs, 20 samples (lo_mismatch; CI) | 5 to 20 ps (plan) | 19.2 to 30.3 ps | 22.8 to 39.8 ps | 23.9 to 40.5 ps | 13.7 to 20.9 ps |
+| LO lock after supply, enable or clock (lo_startup; CI) | at most 100 ns | 14.1 ns | 18.8 ns | 20.9 ns | 10.1 ns |
 | Array efficiency of the drawn array alone, least of axis and diagonal (array_alone; array alone) | at least 30% | 42.2% | 0 | 0 | 42.3% |
-| EVM of the 802.15.4 stream (evm; model, runs, CI at ff_cold) | at most -25 dB | -200 dB (floor) | no parameters | no parameters | -200 dB (floor) |
-| Model against transistors, five codes at 0° (model_agreement; model and extracted, runs, CI at ff_cold) | at most 0.5 dB | 0.22 dB | no parameters | no parameters | 0.16 dB |
-| Decoder bench failures, unknown outputs after reset (decoder_bench; RTL, `signoff sim` of bfdd1bc) | 0 and 0 | 0 and 0 | | | |
-| Decoder setup and hold slack, slow and fast corners, 5% derate (decoder_flow; routed, `signoff sim` of bfdd1bc) | at least 0 ns | 10.92 ns, 0.179 ns | | | |
-| Decoder detailed-route violations (decoder_flow) | 0 | 0 | | | |
+| EVM of the 802.15.4 stream (evm; model, CI) | at most -25 dB | -200 dB (floor) | no parameters | no parameters | -200 dB (floor) |
+| Model against transistors, five codes at 0° (model_agreement; model and extracted, CI) | at most 0.5 dB | 0.23 dB | no parameters | no parameters | 0.18 dB |
+| Decoder bench failures, unknown outputs after reset (decoder_bench; RTL, CI) | 0 and 0 | 0 and 0 | | | |
+| Decoder setup and hold slack, slow and fast corners, 5% derate (decoder_flow; routed, CI) | at least 0 ns | 10.92 ns, 0.179 ns | | | |
+| Decoder detailed-route violations (decoder_flow; CI) | 0 | 0 | | | |
 
 The whole circuit meets its transmitter rows at tt and ff_cold with the drawn array. The slice chain narrows
 the quarter pulse on the drawn array, so the pulse gates make it wider than the plan's overlap window. At
 ss_hot and ss_cold the slice chain loses the one-quarter pulse, so the axis codes give no output, every
-transmitter figure is missed there, and the model has no on-arc to take. The LO quadrature error misses its
-limit at ss_hot and ss_cold, and the phase budget's goal is missed. The LO path itself runs at every corner,
-and the crossed corners (`make crossed`) show the same picture. A slice that forms its quarters from two 50%
-clocks right before its driver kept the pulse at ss_hot on the schematic, but its drawn and extracted array lost
-it again and gave 15.2° of phase error at tt. It is kept on the branch `slice-formed-quarters` and described in
-the design notes, and the circuit here is unchanged. The rows that are not met are listed with
-their reasons in `signoff/pending`, and the failures and attempts behind them in `doc/design_notes.rst`.
+transmitter figure is missed there, and the model has no on-arc to take. The converters' buffers were doubled
+and their output inverters lengthened for LO mismatch, which brought the LO quadrature error from 6.05° to
+4.97° at ss_hot and from 5.96° to 5.16° at ss_cold, so ss_cold still misses its limit, and the phase budget's
+goal is missed. The LO path itself runs at every corner, and the crossed corners (`make crossed`) show the same
+picture. A slice that forms its quarters from two 50% clocks right before its driver kept the pulse at ss_hot
+on the schematic, but its drawn and extracted array lost it again and gave 15.2° of phase error at tt. It is
+kept on the branch `slice-formed-quarters` and described in the design notes. The rows that are not met are
+listed with their reasons in `signoff/pending`, and the failures and attempts behind them in
+`doc/design_notes.rst`.
 
 ## Getting started
 
