@@ -161,6 +161,14 @@ Sparse solver for the whole-circuit benches
    deck that the CI of commit 1b03aaf ran at tt, both solvers run side by side, took 192 s with KLU against
    243 s without. The option is not in the benches yet, because no CI run has been made with it.
 
+tx_backoff time-out at ff_cold
+   In the CI of commit 33af6f7, ``tx_backoff`` at ff_cold did not finish within the 40 minutes that its
+   configuration allows, while three other simulations of this work shared the machine, so AM-PM and the
+   stretch row had no figure there. A separate ``signoff sim`` of the same circuit at ff_cold took 32 minutes
+   and gave 3.70 deg and 22.7%. The CI of commit 1b03aaf had taken 34 minutes for the same bench. The bench
+   needs a shorter run (the solver entry above, or fewer codes) before the time-out can be trusted on a busy
+   machine.
+
 tx_phases on the schematic
    ``benches/tx_phases.sp`` saves the bottom plates of slices 0 to 3 by their flat extracted names
    (``xdut.xarray.xs0_bottom``), so ``signoff sim ... tx_phases --schematic`` stops with "no such vector"
