@@ -274,6 +274,8 @@ Converter mismatch at ss_hot
         - 4.85 (5.25 at ss_cold)
       * - As kept, tree root twice and output inverters twice as wide
         - 5.15 (5.77 at ss_cold)
+      * - As kept, divider input and hold pairs 1.5 times wider, at ss_cold only
+        - 5.80 at ss_cold
 
    A longer channel could not go into the buffers or the tree root, because the pulse gates need the leaf duty
    inside a narrow window at ss_hot, and the LO stopped whenever a change moved it. Removing the cross-coupled buffers made the error worse, because they make each output edge
@@ -283,7 +285,7 @@ Converter mismatch at ss_hot
    block at ss_cold with the kept change gives 1.97 deg for the divider with its clock input and bias, 2.89 deg
    for the converters, 1.71 deg for the tree roots, 0.78 deg for the leaves and 1.17 deg for the pulse gates.
    What is left is spread over several shared stages, and every attempt above to take more out of the
-   converters or the roots gave no gain there, so the row stays open with its best figure.
+   converters, the roots or the divider gave no gain there, so the row stays open with its best figure.
 
 Local pulse forming
 -------------------
