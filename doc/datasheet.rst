@@ -310,7 +310,8 @@ LO generation
    an on-arc this long raises an axis code by about 0.45 dB over exact quarters. At ss_hot and ss_cold the
    chain loses the pulse altogether. Every slice shares the error of the divider, the four converters and the
    tree roots, so the converters' buffers are twice their first width and their output inverters have 0.18 µm
-   channels, which took the LO quadrature error from 6.05° to 4.97° at ss_hot for 1 mW more at tt.
+   channels, which took the LO quadrature error at ss_hot from 6.05° (CI of 1b03aaf) to 4.97° (CI of 33af6f7)
+   for 1 mW more in the converters at tt (``lo_gen.sp``, schematic).
 
 Harmonics
 ---------

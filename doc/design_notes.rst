@@ -232,13 +232,13 @@ Overlap at the mixer inputs
    ranges), so every corner but ff_cold now leaves the 5 to 20 ps window of the plan.
 
 Converter mismatch at ss_hot
-   With the sizes of commit 4858789, ``lo_mismatch`` gave 6.05 deg at ss_hot. The split by block was run again
+   With the sizes of commit 4858789, ``lo_mismatch`` gave 6.05 deg at ss_hot (CI of 1b03aaf, the same circuit). The split by block was run again
    there, each row on a copy of the cells with ``mm_ok=0`` on every device outside the block (``signoff sim
    ... lo_mismatch --corner ss_hot``, 20 samples, schematic). It gave 1.16 deg for the divider, 6.58 deg for
    the converters, 2.11 deg for the trees and 1.32 deg for the pulse gates. Within a converter the preamplifier
    pair and its loads gave 1.61 deg, the amplifier stage 2.05 deg, the two buffers with their cross-coupled
    NMOS 3.87 deg (their NMOS alone 3.67 deg) and the output inverters 2.71 deg. A 10 mV source in series with
-   one gate at a time (``lo_gen.sp`` at ss_hot) moved the LI rising edge by 1.95 ps for the buffer NMOS,
+   one gate at a time (an uncommitted copy of ``lo_gen.sp`` at ss_hot) moved the LI rising edge by 1.95 ps for the buffer NMOS,
    2.3 ps for the amplifier PMOS and 1.1 ps for the output PMOS, and by under 0.5 ps for every other device.
    The LI edge comes 237 ps after the divider crossing there, and the buffer NMOS switches on the amp_a rise
    of about 7 mV/ps, so its 6.8 mV threshold sigma costs about 1.3 ps.

@@ -60,7 +60,7 @@ the quarter pulse on the drawn array, so the pulse gates make it wider than the 
 ss_hot and ss_cold the slice chain loses the one-quarter pulse, so the axis codes give no output, every
 transmitter figure is missed there, and the model has no on-arc to take. The converters' buffers were doubled
 and their output inverters lengthened for LO mismatch, which brought the LO quadrature error from 6.05° to
-4.97° at ss_hot and from 5.96° to 5.16° at ss_cold, so ss_cold still misses its limit, and the phase budget's
+4.97° at ss_hot and from 5.96° to 5.16° at ss_cold (CI of 1b03aaf against this CI), so ss_cold still misses its limit, and the phase budget's
 goal is missed. The LO path itself runs at every corner, and the crossed corners (`make crossed`) show the same
 picture. A slice that forms its quarters from two 50% clocks right before its driver kept the pulse at ss_hot
 on the schematic, but its drawn and extracted array lost it again and gave 15.2° of phase error at tt. It is
