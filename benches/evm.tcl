@@ -25,24 +25,34 @@ set record [file join $folder record.txt]
 oqpsk::write_codes $stream $codes decimal
 puts "evm: [evm::write_windows $windows [evm::windows $reference -delay $latency]] windows"
 
-# Decoder and model in Icarus
-set image [file join $folder evm.vvp]
+# Decoder and model compiled by Verilator: the stream is 20 million model steps, which Icarus takes about
+# 20 times longer to run (same record, byte for byte, at tt)
+set build [file join $folder verilator]
 set sources [lmap file {rtl/iq_decoder.sv model/gayal_quad.sv benches/evm_tb.sv} {file join $root $file}]
-puts "evm: iverilog"
-if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} output]} {
+puts "evm: verilator"
+file delete -force $build
+if {[catch {exec verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module evm_tb \
+        --Mdir $build --build-jobs 1 {*}$sources 2>@1} output]} {
     puts $output
-    error "evm: iverilog failed"
+    error "evm: verilator failed"
+}
+set image [file join $build Vevm_tb]
+if {![file executable $image]} {
+    error "evm: verilator wrote no $image"
 }
 file delete $record
-puts "evm: vvp"
-if {[catch {exec vvp -n $image +codes=$codes +windows=$windows +out=$record {*}[model::plusargs $parameters] \
+puts "evm: run"
+if {[catch {exec $image +codes=$codes +windows=$windows +out=$record {*}[model::plusargs $parameters] \
         2>@1} output]} {
     puts $output
-    error "evm: vvp failed"
+    error "evm: the compiled model failed"
 }
 puts $output
-if {[regexp -line {^(FATAL|ERROR).*$} $output line]} {
-    error "evm: vvp reported \"$line\""
+if {[regexp -line {^(%Fatal|%Error|FATAL|ERROR).*$} $output line]} {
+    error "evm: the compiled model reported \"$line\""
+}
+if {![regexp {\$finish} $output]} {
+    error "evm: the compiled model did not reach \$finish"
 }
 
 # EVM at the chip instants

@@ -4,5 +4,5 @@ model_agreement: whole circuit at codes 32, 22, 16, 11 and 8 at 0 deg
 .include tx_load.inc
 .include tx_fixture.inc
 
-.tran 1p 14.35n 0 4p
+.tran 1p 14.35n 0 6p
 .save v(load) i(vvdd) i(vvdda)

@@ -38,5 +38,5 @@ xpulse7 li_7 lib_7 lq_7 lqb_7 en P1_7 P2_7 P3_7 P4_7 vdd 0 pulse25
 .include array_instance.inc
 .include tx_load.inc
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .tran 1p {8*period} 0 4p

@@ -4,7 +4,7 @@ tx_backoff: whole circuit from full code to 12 dB back-off at 0 and 45 deg
 .include tx_load.inc
 .include tx_fixture.inc
 
-.tran 1p 24.7n 0 4p
+.tran 1p 24.7n 0 6p
 .save v(load) i(vvdd) i(vvdda)
 
 .control

@@ -4,7 +4,7 @@ tx_phases: whole circuit at full code, eight phases
 .include tx_load.inc
 .include tx_fixture.inc
 
-.tran 1p 20.6n 0 4p
+.tran 1p 20.6n 0 6p
 .save v(load) i(vvdd) i(vvdda) v(xdut.xarray.xs0_bottom) v(xdut.xarray.xs1_bottom) v(xdut.xarray.xs2_bottom) v(xdut.xarray.xs3_bottom)
 
 .control

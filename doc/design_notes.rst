@@ -159,7 +159,7 @@ Sparse solver for the whole-circuit benches
    ``tx_phases`` run at tt on the circuit of commit 33af6f7 (extracted array) gave the same figures to the
    sixth digit with KLU as without it (2.0976 dBm, 41.6131%, 4.05962 deg, 37.9058 mW). A 3 ns cut of the
    deck that the CI of commit 1b03aaf ran at tt, both solvers run side by side, took 192 s with KLU against
-   243 s without. The option is not in the benches yet, because no CI run has been made with it.
+   243 s without. The benches use it since the entry "CI over its time limit" below.
 
 tx_backoff time-out at ff_cold
    In the CI of commit 33af6f7, ``tx_backoff`` at ff_cold did not finish within the 40 minutes that its
@@ -167,7 +167,9 @@ tx_backoff time-out at ff_cold
    stretch row had no figure there. A separate ``signoff sim`` of the same circuit at ff_cold took 32 minutes
    and gave 3.70 deg and 22.7%. The CI of commit 1b03aaf had taken 34 minutes for the same bench. The bench
    needs a shorter run (the solver entry above, or fewer codes) before the time-out can be trusted on a busy
-   machine.
+   machine. With the settings of the entry "Whole-circuit step and tolerance" below, ``signoff sim`` of the
+   bench took 12.4 minutes at ff_cold (3.80 deg, 22.4%) and 11.7 minutes at tt (6.90 deg, 21.3%), extraction
+   of the array included, while four other simulations shared the machine.
 
 tx_phases on the schematic
    ``benches/tx_phases.sp`` saves the bottom plates of slices 0 to 3 by their flat extracted names
@@ -637,6 +639,92 @@ EVM at the chip instants
    settled. A linear model therefore meets the stream exactly there, and ``evm`` prints the floor of -200 dB
    that stands for a perfect fit. The row checks the carrier, the sign and the axis order of the decoder and
    model chain, in which a swapped or negated rail or a carrier 50 ppm off gives an EVM above -25 dB.
+
+Run time
+--------
+
+CI over its time limit
+   The CI of commit 4917ebc (the circuit of 33af6f7) did not finish within the 7200 s that CI is given, and a
+   fresh-clone CI of 33af6f7 on this machine had taken 7196 s: 4156 s for the gayal_quad spec group, 2144 s
+   for its faults and 789 s for slice_array. Each whole-circuit transient took 17 to 36 minutes (``tx_phases``
+   1035 to 2143 s, ``tx_backoff`` over 2400 s at ff_cold), the ``evm`` bench spent 570 s of its 908 s at tt in
+   Icarus, and the planted model fault reran ``model_agreement`` at all four corners. The cause was the
+   transient settings, not the record length: with reltol 1e-4 and a 4 ps step ceiling the ceiling set
+   nearly every step (6090 points in the 20.6 ns of ``tx_phases``).
+
+Whole-circuit step and tolerance
+   ``tx_phases`` at tt on the circuit of 33af6f7 (extracted array, ``signoff sim``, five variants side by
+   side on this machine, not CI) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Solver, reltol, step ceiling
+        - Points
+        - Minutes
+        - dBm
+        - %
+        - deg
+        - mW
+        - On-arc (ps)
+      * - SPARSE, 1e-4, 4 ps
+        - 6090
+        - 28.0
+        - 2.0976
+        - 41.613
+        - 4.060
+        - 37.906
+        - 109.7
+      * - KLU, 1e-4, 4 ps
+        - 6090
+        - 22.2
+        - 2.0976
+        - 41.613
+        - 4.060
+        - 37.906
+        - 109.7
+      * - KLU, 1e-3, 4 ps
+        - 5201
+        - 14.8
+        - 2.0903
+        - 41.607
+        - 4.027
+        - 37.937
+        - 110.0
+      * - KLU, 1e-3, 6 ps
+        - 3493
+        - 9.2
+        - 2.0745
+        - 41.443
+        - 3.962
+        - 37.993
+        - 110.5
+      * - KLU, 1e-3, 10 ps
+        - 2376
+        - 10.5
+        - 2.0574
+        - 41.186
+        - 4.126
+        - 38.071
+        - 111.0
+
+   With 10 ps, ``model_agreement`` at tt read 0.31 dB against 0.23 dB in the CI of 33af6f7, and
+   ``tx_backoff`` at ff_cold took 11.3 minutes and gave 3.94 deg of AM-PM against 3.70 deg. The
+   whole-circuit decks (``tx_phases``, ``tx_backoff``, ``model_agreement``) now run KLU at reltol 1e-3 with
+   a 6 ps ceiling, which keeps every figure within 0.03 dB, 0.2%, 0.1 deg, 0.1 mW and 0.8 ps of the old
+   setting at a third of its time. The slice transient that gives the model its on-arc and edge time keeps
+   reltol 1e-4 and 4 ps and gains KLU (the same parameters to the tenth digit at tt). With the new
+   settings, ``model_agreement`` at tt read 0.263 dB (11.2 minutes) and ``tx_backoff`` 6.90 deg of AM-PM at
+   tt and 3.80 deg at ff_cold (``signoff sim``, extracted array).
+
+Model compiled for the EVM stream
+   The 256-chip stream is 20.0 million model steps. Icarus took 570 s for it in the CI of 33af6f7 at tt.
+   Compiled by Verilator (26 s to build) it took 28 s and wrote the same record byte for byte from the
+   codes and parameters of that run, so ``evm`` now builds the decoder and model with Verilator. Verilator's
+   ``$sscanf`` returns -1 where Icarus returns 1 when the text ends before a ``%s``, so the model's plusarg
+   reader first stopped at "+vdda=1.2 is not a number"; it now scans the text with a sentinel appended,
+   which both simulators count alike, and still refuses a garbled number. ``evm`` at tt took 5.3 minutes
+   in all (``signoff sim``), against 908 s in that CI.
 
 Recorded runs
 -------------

@@ -60,9 +60,10 @@ module gayal_quad_model (
         int fields;
         if (!$value$plusargs({name, "=%s"}, text))
             $fatal(1, "gayal_quad_model: +%s is missing", name);
+        // A sentinel after the text makes Icarus and Verilator alike count two fields for a whole number
         rest = "";
-        fields = $sscanf(text, "%f%s", value, rest);
-        if (fields != 1)
+        fields = $sscanf({text, " ;"}, "%f %s", value, rest);
+        if (fields != 2 || rest != ";")
             $fatal(1, "gayal_quad_model: +%s=%s is not a number", name, text);
     endtask
 

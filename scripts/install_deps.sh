@@ -4,7 +4,8 @@ set -euo pipefail
 
 # Install the Debian packages of any missing command
 declare -A package=([tclsh]=tcl [ngspice]=ngspice [make]=make [patch]=patch [rsync]=rsync [git]=git
-    [magic]=magic [netgen]=netgen-lvs [klayout]=klayout [iverilog]=iverilog [vvp]=iverilog)
+    [magic]=magic [netgen]=netgen-lvs [klayout]=klayout [iverilog]=iverilog [vvp]=iverilog [verilator]=verilator
+    [g++]=g++)
 missing=()
 for command in "${!package[@]}"; do
     command -v "$command" >/dev/null 2>&1 || missing+=("${package[$command]}")

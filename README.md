@@ -72,7 +72,7 @@ listed with their reasons in `signoff/pending`, and the failures and attempts be
 
 The project needs the `signoff` command of this machine, ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`,
 Magic with the kit's device generators, netgen and KLayout (which `signoff` runs for LVS and DRC), Icarus
-Verilog for the model and the decoder, OpenROAD with the flow scripts in `$FLOW_HOME` for the decoder, and
+Verilog for the model and the decoder, Verilator with g++ for the model in the `evm` bench, OpenROAD with the flow scripts in `$FLOW_HOME` for the decoder, and
 Tcl 8.6 with tcllib. `signoff` is the project's sign-off: its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
 
