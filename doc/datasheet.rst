@@ -371,7 +371,7 @@ The parameters come from runs at the corner of the bench, never from a table:
      - The bench load
      - 4.6 nH, 4.70 Ω, 50 Ω
 
-The model runs in Icarus at about 15 µs a step. ``model_agreement`` compares it with the whole circuit at
+The model runs in Icarus at about 15 to 30 µs a step, and compiled by Verilator, as ``evm`` runs it, at about 1.4 µs a step (28 s for the 20 million steps of the stream at tt, design notes, "Model compiled for the EVM stream"). ``model_agreement`` compares it with the whole circuit at
 (32, 0), (22, 0), (16, 0), (11, 0) and (8, 0), and ``evm`` drives a fixed-seed 802.15.4 O-QPSK half-sine stream
 of 256 chips at 2 Mchip/s, sampled at 64 MHz, through the decoder RTL into the model. At every chip instant
 one rail of the stream is at its peak and the other at zero, and the code is held long enough for the output
