@@ -3,7 +3,8 @@ array_alone: drawn slice array alone at full code, axis and diagonal
 .param n1=32 n2=0 n3=0 n4=0
 .param fc=2.44g lser=4.6n
 .param period={1/fc} width={period/4 + 12p} edge=35p
-.options method=gear reltol=1e-4 noinit
+* KLU, reltol 1e-3 and a 6 ps step ceiling, as in the whole-circuit decks (design notes, "Run time")
+.options method=gear reltol=1e-3 noinit klu
 
 * Supplies
 vvdd dvdd 0 {vdd}
@@ -210,7 +211,7 @@ rload load 0 50
 save v(load) i(vvdd) i(vvdda)
 
 * Axis code 32, 0
-tran 1p 2.46n 0 4p
+tran 1p 2.46n 0 6p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -221,7 +222,7 @@ alterparam n1=22
 alterparam n4=22
 reset
 save v(load) i(vvdd) i(vvdda)
-tran 1p 2.46n 0 4p
+tran 1p 2.46n 0 6p
 wrdata array_diagonal.dat v(load) i(vvdd) i(vvdda)
 .endc
 .end
