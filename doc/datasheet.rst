@@ -114,10 +114,10 @@ charge to redistribution there. The price is even harmonics on the axes (see Har
 Results
 -------
 
-Limits are the specification's. "CI" is the fresh-clone ``.ci/run`` of commit 33af6f7, with the extracted
-array. In that run ``tx_backoff`` at ff_cold did not finish within its 40-minute time-out, so its two figures
-there come from a ``signoff sim signoff/gayal_quad.toml tx_backoff --corner ff_cold`` of the same circuit
-("run"). "Array alone" is ``signoff run signoff/slice_array.toml`` on the drawn array in the same CI. A slow
+Limits are the specification's. "CI" is the fresh-clone ``.ci/run`` of commit df0d7bb, with the extracted
+array and the transient settings of the design notes' "Run time" section. "Array alone" is
+``signoff sim signoff/slice_array.toml array_alone`` of commit 5c05143 at each corner, the drawn array with the
+bench settings that CI now uses. A slow
 corner marked "no output" is one where the slice chain loses the one-quarter pulse, so the axis codes give no
 output (see Known limitations).
 
@@ -138,52 +138,52 @@ output (see Known limitations).
      - 8
    * - Output power, least of eight phases (tx_phases; extracted, CI)
      - at least 0 dBm
-     - 2.10 dBm
+     - 2.07 dBm
      - no output
      - no output
-     - 3.19 dBm
+     - 3.18 dBm
    * - Array efficiency, least of eight phases (tx_phases; extracted, CI)
      - at least 30%
-     - 41.6%
+     - 41.4%
      - no output
      - no output
-     - 42.0%
+     - 41.5%
    * - Output-phase error (tx_phases; extracted, CI)
      - at most 5°
-     - 4.06°
+     - 3.96°
      - 180° printed, no output
      - 180° printed, no output
-     - 1.10°
+     - 1.17°
    * - Total supply power at full code (tx_phases; extracted, CI)
      - at most 40 mW at tt
-     - 37.9 mW
+     - 38.0 mW
      -
      -
-     - 49.7 mW (not judged)
+     - 49.9 mW (not judged)
    * - Bottom-plate on-arc at full code, mean of four positions and spread (tx_phases; extracted, CI)
      -
-     - 109.7 ps, 3.6 ps
+     - 110.5 ps, 3.6 ps
      - no whole arc
      - no whole arc
-     - 116.6 ps, 1.3 ps
+     - 116.9 ps, 1.4 ps
    * - Axis against diagonal power (tx_phases; extracted, CI)
      - +0.24 dB ideal
-     - +0.84 dB
+     - +0.91 dB
      -
      -
-     - +1.19 dB
-   * - AM-PM to 12 dB back-off (tx_backoff; extracted, CI, run at ff_cold)
+     - +1.20 dB
+   * - AM-PM to 12 dB back-off (tx_backoff; extracted, CI)
      - at most 8°
-     - 6.98°
+     - 6.90°
      - 180° printed, no output
      - 180° printed, no output
-     - 3.70°
-   * - Array efficiency at 6 dB back-off, stretch (tx_backoff; extracted, CI, run at ff_cold)
+     - 3.80°
+   * - Array efficiency at 6 dB back-off, stretch (tx_backoff; extracted, CI)
      - at least 20%
-     - 21.4%
+     - 21.3%
      - 0
      - 0
-     - 22.7%
+     - 22.4%
    * - LO quadrature error, mean + 3σ of 20 samples (lo_mismatch; schematic LO, CI)
      - at most 5°
      - 3.78°
@@ -202,12 +202,12 @@ output (see Known limitations).
      - 18.8 ns
      - 20.9 ns
      - 10.1 ns
-   * - Array efficiency of the drawn array alone (array_alone; extracted, array alone in CI)
+   * - Array efficiency of the drawn array alone (array_alone; extracted, array alone)
      - at least 30%
-     - 42.2%
+     - 42.1%
      - 0
      - 0
-     - 42.3%
+     - 42.1%
    * - EVM of the 802.15.4 stream (evm; model, CI)
      - at most -25 dB
      - -200 dB (floor)
@@ -216,7 +216,7 @@ output (see Known limitations).
      - -200 dB (floor)
    * - Model against transistors, five codes at 0° (model_agreement; model and extracted, CI)
      - at most 0.5 dB
-     - 0.23 dB
+     - 0.26 dB
      - no parameters
      - no parameters
      - 0.18 dB
@@ -246,18 +246,18 @@ slice transient that gives the on-arc has no on-arc when the slice chain loses t
 Main curves
 -----------
 
-Output power and array efficiency against code at 0° and 45° (``tx_backoff`` at tt in the CI of commit 33af6f7,
+Output power and array efficiency against code at 0° and 45° (``tx_backoff`` at tt in the CI of commit df0d7bb,
 extracted array):
 
 .. image:: datasheet_backoff.png
 
 AM-PM, the phase change from full code against back-off (``tx_backoff`` at tt in the same CI). The largest
-change is 6.98° at (8, 0):
+change is 6.90° at (8, 0):
 
 .. image:: datasheet_ampm.png
 
 Phase deviation and output power at the eight full codes (``tx_phases`` at tt in the same CI). The axis codes
-lead by 3.7 to 4.1° and the diagonal codes lag by 3.8 to 4.0°:
+lead by 3.6 to 4.0° and the diagonal codes lag by 3.7 to 3.9°:
 
 .. image:: datasheet_phases.png
 
@@ -270,8 +270,8 @@ What the 1.2 V bulk process changes
 
 The ideal Q25 array delivers P = α²·VDDA²/(π²·R_L) into the load, the amplitude at |I + jQ| = 32 being
 √2·VDDA/π (Zanen, Klumperink and Nauta, "Analysis of Switched Capacitor Losses in Polar and Quadrature Switched
-Capacitor PAs", Section IV.A). At 1.2 V and 50 Ω that is 4.65 dBm. The tt runs give 3.00 dBm at (32, 0) and
-2.15 dBm at (22, 22). The model's parameters, taken from runs of the drawn array at tt (``model_agreement``),
+Capacitor PAs", Section IV.A). At 1.2 V and 50 Ω that is 4.65 dBm. ``tx_phases`` at tt (CI of df0d7bb) gives 3.06 dBm at (32, 0) and
+2.12 dBm at (22, 22). The model's parameters, taken from runs of the drawn array at tt (``model_agreement``),
 account for most of the difference.
 
 Switch sizing
@@ -281,11 +281,11 @@ Switch sizing
    (AC run of the extracted array, tt). With the 4.70 Ω loss of the inductor, the resistive divider alone
    costs about 1.5 dB against the ideal expression (a time-averaged switch resistance of 4.65 Ω). The sign and
    magnitude code puts no charge-sharing loss on an axis: the switched-capacitor loss of Section II.B of the
-   same paper, with |Δn| = 32 at both edges, is zero there, and the 4.22 mW that VDDA delivers at (32, 0) in
-   the tt run is the 2.00 mW in the load, the switch resistance and the drain and gate-drain charge of the
+   same paper, with |Δn| = 32 at both edges, is zero there, and the 4.27 mW that VDDA delivers at (32, 0) in
+   that run is the 2.02 mW in the load, the switch resistance and the drain and gate-drain charge of the
    switches. At (22, 22) two edges a period move 22 slices each, which costs
    2·f·½·(22/32)(10/32)·C·VDDA² = 0.73 mW with the 970 fF series capacitance (AC run), against the 3.91 mW that
-   VDDA delivers and 1.64 mW in the load. For comparison, the paper's expression for its offset-code Q25 array
+   VDDA delivers and 1.63 mW in the load. For comparison, the paper's expression for its offset-code Q25 array
    (Section IV.B, equation 19) gives 1.36 mW at full scale for the same capacitance and supply.
 
 Edge rate
@@ -294,7 +294,7 @@ Edge rate
    fundamental by sinc(π·f·t_tr), 0.36 dB (Section VI of the same paper, equation 20). The timing of a
    switching slice also depends on how many others switch with it: on an axis at full code all 32 switch and
    the top plate follows them, on a diagonal ten slices hold the top plate. The diagonal codes lag the axis
-   codes by about 8° at tt, which gives the ±4° deviations of the 4.06° phase error (CI of 33af6f7). A 1.5 times stronger
+   codes by about 8° at tt, which gives the ±4° deviations of the 3.96° phase error (CI of df0d7bb). A 1.5 times stronger
    last driver stage did not reduce the lag in a schematic check, while the wider pulses below reduced it
    from about 14° to 8° (design notes).
 
@@ -305,8 +305,8 @@ LO generation
    combiner and four-stage driver, which narrow it on the drawn array. With 9 to 20 ps of overlap at the mixer
    inputs (CI of 6e350ea) the bottom-plate on-arc at full code was 82.9 ps at tt, and the axis codes fell
    1.27 dB below the diagonal ones with 6.97° of phase error. The pulse gate now makes the pulse wider. The
-   overlap at the mixer inputs is 19 to 30 ps at tt, and the on-arc is 109.7 ps, 7 ps above a quarter period
-   (CI of 33af6f7). The axis codes then lie 0.84 dB above the diagonal ones instead of 0.24 dB, mostly because
+   overlap at the mixer inputs is 19 to 30 ps at tt, and the on-arc is 110.5 ps, 8 ps above a quarter period
+   (CI of df0d7bb). The axis codes then lie 0.91 dB above the diagonal ones instead of 0.24 dB, mostly because
    an on-arc this long raises an axis code by about 0.45 dB over exact quarters. At ss_hot and ss_cold the
    chain loses the pulse altogether. Every slice shares the error of the divider, the four converters and the
    tree roots, so the converters' buffers are twice their first width and their output inverters have 0.18 µm
@@ -317,9 +317,9 @@ Harmonics
 ---------
 
 With sign and magnitude codes an axis code drives one quarter alone, a pulse of about 25% duty that is rich in
-even harmonics. At the load of the tt run (``make harmonics`` on the tx_phases record, extracted array) the
-second harmonic is -10.0 to -10.1 dBc on the axes and -21.9 to -22.3 dBc on the diagonals, and the third is
--22.7 and -21.7 dBc. The series inductor is the only filter. A differential version of the array would cancel
+even harmonics. At the load of ``tx_phases`` at tt (``make harmonics`` on the record of the CI of df0d7bb, extracted array)
+the second harmonic is -10.3 dBc on the axes and -21.5 to -22.2 dBc on the diagonals, and the third is -23.3
+to -23.4 dBc on the axes and -21.6 to -22.0 dBc on the diagonals. The series inductor is the only filter. A differential version of the array would cancel
 the even harmonics.
 
 Output with EN high and no clock
@@ -397,9 +397,9 @@ Known limitations
 - The LO quadrature error, mean plus three sigma of 20 samples, is 5.16° at ss_cold against 5°. It is 4.97° at
   ss_hot, with little margin.
 - The sum of the worst phase error and the worst LO quadrature error over the corners, the goal of the phase
-  budget, is not met: 4.06° and 3.78° at tt alone.
-- ``tx_backoff`` at ff_cold takes about 32 minutes on a machine that runs other simulations, close to its
-  40-minute time-out, which it overran in the CI of commit 33af6f7.
+  budget, is not met: 3.96° and 3.78° at tt alone.
+- The whole CI takes 65 minutes on 8 cores (CI of df0d7bb), against an aim of 30 minutes. The whole-circuit
+  benches take 9 to 11 minutes a corner there, well inside their 40-minute time-outs.
 - At tt the overlap of adjacent quarter pulses at the mixer inputs (19 to 30 ps) is wider than the plan's
   5 to 20 ps, because it makes up for the narrowing in the drawn slice chain.
 

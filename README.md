@@ -27,30 +27,29 @@ whole-circuit bench simulates its extracted netlist.
 
 ## Results
 
-Every figure below names its source. "CI" is the fresh-clone `.ci/run` of commit 33af6f7, the whole circuit
-with the extracted array. In that run `tx_backoff` at ff_cold did not finish within its 40-minute time-out, so
-its two figures there come from a `signoff sim signoff/gayal_quad.toml tx_backoff --corner ff_cold` of the
-same circuit ("run"). "Array alone" is `signoff run signoff/slice_array.toml` on the drawn array in the same CI.
-The LO figures come from schematic LO blocks, as do all blocks but the array. Limits are the specification's.
-`doc/datasheet.rst` gives the same table with the curves.
+Every figure below names its source. "CI" is the fresh-clone `.ci/run` of commit df0d7bb, the whole circuit
+with the extracted array, run with the transient settings of the design notes' "Run time" section. "Array
+alone" is `signoff sim signoff/slice_array.toml array_alone` of commit 5c05143 at each corner, the drawn array
+with the bench settings that CI now uses. The LO figures come from schematic LO blocks, as do all blocks but the
+array. Limits are the specification's. `doc/datasheet.rst` gives the same table with the curves.
 
 | Figure (bench, source) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Good phases of eight (tx_phases; CI) | at least 8 | 8 | 0 | 0 | 8 |
-| Output power, least of eight phases (tx_phases; CI) | at least 0 dBm | 2.10 dBm | no output on the axes | no output on the axes | 3.19 dBm |
-| Array efficiency, least of eight phases (tx_phases; CI) | at least 30% | 41.6% | 0 | 0 | 42.0% |
-| Output-phase error (tx_phases; CI) | at most 5° | 4.06° | 180° printed, axes dead | 180° printed, axes dead | 1.10° |
-| Total supply power at full code (tx_phases; CI) | at most 40 mW, tt | 37.9 mW | | | 49.7 mW, not judged |
-| Bottom-plate on-arc, mean of four positions and spread (tx_phases; CI) | | 109.7 ps, 3.6 ps | no whole arc | no whole arc | 116.6 ps, 1.3 ps |
-| Axis against diagonal power (tx_phases; CI) | +0.24 dB ideal | +0.84 dB | | | +1.19 dB |
-| AM-PM to 12 dB back-off (tx_backoff; CI, run at ff_cold) | at most 8° | 6.98° | 180° printed, axes dead | 180° printed, axes dead | 3.70° |
-| Array efficiency at 6 dB back-off, stretch (tx_backoff; CI, run at ff_cold) | at least 20% | 21.4% | 0 | 0 | 22.7% |
+| Output power, least of eight phases (tx_phases; CI) | at least 0 dBm | 2.07 dBm | no output on the axes | no output on the axes | 3.18 dBm |
+| Array efficiency, least of eight phases (tx_phases; CI) | at least 30% | 41.4% | 0 | 0 | 41.5% |
+| Output-phase error (tx_phases; CI) | at most 5° | 3.96° | 180° printed, axes dead | 180° printed, axes dead | 1.17° |
+| Total supply power at full code (tx_phases; CI) | at most 40 mW, tt | 38.0 mW | | | 49.9 mW, not judged |
+| Bottom-plate on-arc, mean of four positions and spread (tx_phases; CI) | | 110.5 ps, 3.6 ps | no whole arc | no whole arc | 116.9 ps, 1.4 ps |
+| Axis against diagonal power (tx_phases; CI) | +0.24 dB ideal | +0.91 dB | | | +1.20 dB |
+| AM-PM to 12 dB back-off (tx_backoff; CI) | at most 8° | 6.90° | 180° printed, axes dead | 180° printed, axes dead | 3.80° |
+| Array efficiency at 6 dB back-off, stretch (tx_backoff; CI) | at least 20% | 21.3% | 0 | 0 | 22.4% |
 | LO quadrature error, mean + 3σ of 20 samples (lo_mismatch; CI) | at most 5° | 3.78° | 4.97° | 5.16° | 2.51° |
 | Overlap of adjacent pulses at the mixer inputs, 20 samples (lo_mismatch; CI) | 5 to 20 ps (plan) | 19.2 to 30.3 ps | 22.8 to 39.8 ps | 23.9 to 40.5 ps | 13.7 to 20.9 ps |
 | LO lock after supply, enable or clock (lo_startup; CI) | at most 100 ns | 14.1 ns | 18.8 ns | 20.9 ns | 10.1 ns |
-| Array efficiency of the drawn array alone, least of axis and diagonal (array_alone; array alone) | at least 30% | 42.2% | 0 | 0 | 42.3% |
+| Array efficiency of the drawn array alone, least of axis and diagonal (array_alone; array alone) | at least 30% | 42.1% | 0 | 0 | 42.1% |
 | EVM of the 802.15.4 stream (evm; model, CI) | at most -25 dB | -200 dB (floor) | no parameters | no parameters | -200 dB (floor) |
-| Model against transistors, five codes at 0° (model_agreement; model and extracted, CI) | at most 0.5 dB | 0.23 dB | no parameters | no parameters | 0.18 dB |
+| Model against transistors, five codes at 0° (model_agreement; model and extracted, CI) | at most 0.5 dB | 0.26 dB | no parameters | no parameters | 0.18 dB |
 | Decoder bench failures, unknown outputs after reset (decoder_bench; RTL, CI) | 0 and 0 | 0 and 0 | | | |
 | Decoder setup and hold slack, slow and fast corners, 5% derate (decoder_flow; routed, CI) | at least 0 ns | 10.92 ns, 0.179 ns | | | |
 | Decoder detailed-route violations (decoder_flow; CI) | 0 | 0 | | | |
@@ -88,7 +87,8 @@ make test
 `make bench BENCH=lo_startup CORNER=ss_cold` runs any bench at one corner, and `make signoff` runs the whole
 sign-off of the transmitter. `.ci/run` builds everything, runs the tests and signs off both configurations:
 `signoff/gayal_quad.toml` (the whole circuit, the model and the decoder, with their benches, faults and goal) and `signoff/slice_array.toml`
-(the drawn array alone, with DRC, LVS, extraction and its own bench). Runs that are not part of CI are make
+(the drawn array alone, with DRC, LVS, extraction and its own bench). On 8 cores `.ci/run` took 3914 s (CI of
+df0d7bb), against an aim of 30 minutes. Runs that are not part of CI are make
 targets whose results are recorded in `doc/design_notes.rst`:
 
 | Target | Run |
