@@ -719,31 +719,33 @@ Whole-circuit step and tolerance
 
 Model compiled for the EVM stream
    The 256-chip stream is 20.0 million model steps. Icarus took 570 s for it in the CI of 33af6f7 at tt.
-   Compiled by Verilator (26 s to build) it took 28 s and wrote the same record byte for byte from the
-   codes and parameters of that run, so ``evm`` now builds the decoder and model with Verilator. Verilator's
+   Compiled by Verilator (26 s to build) it took 28 s and wrote the same record byte for byte from the codes
+   and parameters of that run, so ``evm`` now builds the decoder and model with Verilator. Verilator's
    ``$sscanf`` returns -1 where Icarus returns 1 when the text ends before a ``%s``, so the model's plusarg
-   reader first stopped at "+vdda=1.2 is not a number"; it now scans the text with a sentinel appended,
-   which both simulators count alike, and still refuses a garbled number. ``evm`` at tt took 5.3 minutes
-   in all (``signoff sim``), against 908 s in that CI.
+   reader first stopped at "+vdda=1.2 is not a number"; it now scans the text with a sentinel appended, which
+   both simulators count alike, and still refuses a garbled number. ``evm`` at tt took 5.3 minutes in all
+   (``signoff sim``), against 908 s in that CI.
 
 CI with the new settings
-   The fresh-clone CI of commit df0d7bb (``HOME`` empty) took 3914 s against 7196 s: 1885 s for the
-   gayal_quad spec group, 1127 s for its faults and 804 s for slice_array, with every figure of
-   ``tx_phases``, ``tx_backoff`` and ``model_agreement`` at tt as in the ``signoff sim`` runs above. At tt
-   ``tx_phases`` took 570 s, ``tx_backoff`` 665 s, ``model_agreement`` 265 s and ``evm`` 313 s of wall time
-   with eight runs sharing the machine. The longest runs left were ``array_alone`` at ss_cold (792 s for two
-   2.46 ns transients of a dead array, against 301 s at tt) and ``lo_startup`` (330 s at tt, 602 s at
-   ff_cold, and the planted LO fault reruns it at every corner). The CI aim of 30 minutes is not met.
+   The fresh-clone CI of commit df0d7bb (``HOME`` empty) took 3914 s against 7196 s: 1885 s for the gayal_quad
+   spec group, 1127 s for its faults and 804 s for slice_array, with every figure of ``tx_phases``,
+   ``tx_backoff`` and ``model_agreement`` at tt as in the ``signoff sim`` runs above. At tt ``tx_phases`` took
+   570 s, ``tx_backoff`` 665 s, ``model_agreement`` 669 s (its slice and array runs included), ``evm`` 313 s,
+   ``lo_startup`` 330 s, ``lo_mismatch`` about 25 s a sample, ``decoder_flow`` 198 s and ``decoder_bench`` 13
+   s of wall time with eight runs sharing the machine (times of the run folders). The longest runs left were
+   ``array_alone`` at ss_cold (792 s for two 2.46 ns transients of a dead array, against 301 s at tt) and
+   ``lo_startup`` (330 s at tt, 602 s at ff_cold, and the planted LO fault reruns it at every corner). The CI
+   aim of 30 minutes is not met.
 
 Array bench and LO benches
-   ``array_alone`` with KLU, reltol 1e-3 and a 6 ps ceiling took 170 s at tt and 162 s at ss_cold
-   (``signoff sim``, five other runs sharing the machine) and gave 42.15% against 42.20% at tt (axis 46.36%
-   against 45.86%, 2.75 against 2.71 dBm), so it now runs that way. At the four corners (commit 5c05143) it
-   gave 42.15% at tt, 0 at ss_hot and ss_cold (no output, as before) and 42.10% at ff_cold against 42.34%. ``lo_mismatch`` with KLU gave the same
-   figures to the printed digit in every sample at tt (3.7779 deg, overlap 21.38 to 28.94 ps in sample 1)
-   at about 24 s a sample, and keeps it. ``lo_startup`` with a 20 ps ceiling in place of 10 ps ran slower
-   (about 9 minutes at tt against 5.5) and moved the tt lock from 14.12 to 14.53 ns, so it keeps 10 ps; under
-   the planted LO fault it still printed 103.4 ns at tt.
+   ``array_alone`` with KLU, reltol 1e-3 and a 6 ps ceiling took 170 s at tt and 162 s at ss_cold (``signoff
+   sim``, five other runs sharing the machine) and gave 42.15% against 42.20% at tt (axis 46.36% against
+   45.86%, 2.75 against 2.71 dBm), so it now runs that way. At the four corners (commit 5c05143) it gave
+   42.15% at tt, 0 at ss_hot and ss_cold (no output, as before) and 42.10% at ff_cold against 42.34%.
+   ``lo_mismatch`` with KLU gave the same figures to the printed digit in every sample at tt (3.7779 deg,
+   overlap 21.38 to 28.94 ps in sample 1) at about 24 s a sample, and keeps it. ``lo_startup`` with a 20 ps
+   ceiling in place of 10 ps ran slower (about 9 minutes at tt against 5.5) and moved the tt lock from 14.12
+   to 14.53 ns, so it keeps 10 ps; under the planted LO fault it still printed 103.4 ns at tt.
 
 Recorded runs
 -------------
