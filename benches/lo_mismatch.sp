@@ -2,7 +2,7 @@ lo_mismatch: LO path from the clock pins to the slice mixer inputs, output-phase
 .include lo_front.inc
 .include lo_groups.inc
 .include lo_divider_start.inc
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3
 
 * supply and enable
 vvdd vdd 0 {vdd}

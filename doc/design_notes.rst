@@ -743,9 +743,18 @@ Array bench and LO benches
    45.86%, 2.75 against 2.71 dBm), so it now runs that way. At the four corners (commit 5c05143) it gave
    42.15% at tt, 0 at ss_hot and ss_cold (no output, as before) and 42.10% at ff_cold against 42.34%.
    ``lo_mismatch`` with KLU gave the same figures to the printed digit in every sample at tt (3.7779 deg,
-   overlap 21.38 to 28.94 ps in sample 1) at about 24 s a sample, and keeps it. ``lo_startup`` with a 20 ps
+   overlap 21.38 to 28.94 ps in sample 1) at about 24 s a sample. ``lo_startup`` with a 20 ps
    ceiling in place of 10 ps ran slower (about 9 minutes at tt against 5.5) and moved the tt lock from 14.12
    to 14.53 ns, so it keeps 10 ps; under the planted LO fault it still printed 103.4 ns at tt.
+
+KLU in the LO mismatch bench
+   In the fresh-clone CI of commit 72197c3, ``lo_mismatch`` with KLU found no operating point for sample 17 at
+   ss_cold: gmin and source stepping failed with a singular matrix at the internal node of the bias resistor
+   (``xbias.xr1``), so the row had no figure there, where the same sample had solved with ngspice's own solver
+   in the CI of df0d7bb. KLU was taken out of that bench again. It stays in the whole-circuit decks, the slice
+   transient and ``array_alone``, which solved at every corner in both CI runs. That CI took 3370 s in all:
+   1845 s for the gayal_quad spec group, 1257 s for its faults and 156 s for the slice_array spec group (792 s
+   before, ``array_alone`` now with KLU, reltol 1e-3 and 6 ps).
 
 Recorded runs
 -------------
