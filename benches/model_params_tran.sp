@@ -38,5 +38,7 @@ xpulse7 li_7 lib_7 lq_7 lqb_7 en P1_7 P2_7 P3_7 P4_7 vdd 0 pulse25
 .include array_instance.inc
 .include tx_load.inc
 
+* reltol 1e-4 and 4 ps stay here: this run gives the model its on-arc, which a 10 ps ceiling moved by about
+* 1 ps in tx_phases (design notes, "Whole-circuit step and tolerance"); KLU gives the same parameters
 .options method=gear reltol=1e-4 klu
 .tran 1p {8*period} 0 4p

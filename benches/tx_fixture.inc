@@ -1,7 +1,7 @@
 * Transmitter fixture: supplies, clock, enable and the whole circuit, after tx_load.inc
 .param vdd=1.2 vdda=1.2
 * KLU and reltol 1e-3 with a 6 ps step ceiling: figures within 0.03 dB, 0.2% and 0.1 deg of SPARSE at 1e-4 and
-* 4 ps in tx_phases at tt, in a third of the time (design notes, "Whole-circuit run time")
+* 4 ps in tx_phases at tt, in a third of the time (design notes, "Whole-circuit step and tolerance")
 .options method=gear reltol=1e-3 klu
 
 * supplies

@@ -398,7 +398,7 @@ Known limitations
   ss_hot, with little margin.
 - The sum of the worst phase error and the worst LO quadrature error over the corners, the goal of the phase
   budget, is not met: 3.96° and 3.78° at tt alone.
-- The whole CI takes 65 minutes on 8 cores (CI of df0d7bb), against an aim of 30 minutes. The whole-circuit
+- The whole CI takes 59 to 65 minutes on 8 cores (CI of 7eb00f3 and of df0d7bb), against an aim of 30 minutes. The whole-circuit
   benches take 9 to 11 minutes a corner there, well inside their 40-minute time-outs.
 - At tt the overlap of adjacent quarter pulses at the mixer inputs (19 to 30 ps) is wider than the plan's
   5 to 20 ps, because it makes up for the narrowing in the drawn slice chain.

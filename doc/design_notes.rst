@@ -159,7 +159,7 @@ Sparse solver for the whole-circuit benches
    ``tx_phases`` run at tt on the circuit of commit 33af6f7 (extracted array) gave the same figures to the
    sixth digit with KLU as without it (2.0976 dBm, 41.6131%, 4.05962 deg, 37.9058 mW). A 3 ns cut of the
    deck that the CI of commit 1b03aaf ran at tt, both solvers run side by side, took 192 s with KLU against
-   243 s without. The benches use it since the entry "CI over its time limit" below.
+   243 s without. The whole-circuit benches use it since the entry "Whole-circuit step and tolerance" below.
 
 tx_backoff time-out at ff_cold
    In the CI of commit 33af6f7, ``tx_backoff`` at ff_cold did not finish within the 40 minutes that its
@@ -754,7 +754,9 @@ KLU in the LO mismatch bench
    in the CI of df0d7bb. KLU was taken out of that bench again. It stays in the whole-circuit decks, the slice
    transient and ``array_alone``, which solved at every corner in both CI runs. That CI took 3370 s in all:
    1845 s for the gayal_quad spec group, 1257 s for its faults and 156 s for the slice_array spec group (792 s
-   before, ``array_alone`` now with KLU, reltol 1e-3 and 6 ps).
+   before, ``array_alone`` now with KLU, reltol 1e-3 and 6 ps). The CI of commit 7eb00f3, with
+   ``lo_mismatch`` back on ngspice's own solver, took 3543 s (spec 2049 s, faults 1188 s, slice_array spec
+   205 s), and every figure of the earlier CI came back to the printed digit, 5.16 deg at ss_cold among them.
 
 Recorded runs
 -------------

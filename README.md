@@ -88,7 +88,7 @@ make test
 sign-off of the transmitter. `.ci/run` builds everything, runs the tests and signs off both configurations:
 `signoff/gayal_quad.toml` (the whole circuit, the model and the decoder, with their benches, faults and goal) and `signoff/slice_array.toml`
 (the drawn array alone, with DRC, LVS, extraction and its own bench). On 8 cores `.ci/run` took 3914 s (CI of
-df0d7bb), against an aim of 30 minutes. Runs that are not part of CI are make
+df0d7bb) and 3543 s (CI of 7eb00f3, which gave the same figures), against an aim of 30 minutes. Runs that are not part of CI are make
 targets whose results are recorded in `doc/design_notes.rst`:
 
 | Target | Run |
