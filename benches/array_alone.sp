@@ -2,7 +2,7 @@ array_alone: drawn slice array alone at full code, axis and diagonal
 
 .param n1=32 n2=0 n3=0 n4=0
 .param fc=2.44g lser=4.6n
-.param period={1/fc} width={period/4 + 12p} edge=35p
+.param period={1/fc} edge=35p
 * KLU, reltol 1e-3 and a 6 ps step ceiling, as in the whole-circuit decks (design notes, "Run time")
 .options method=gear reltol=1e-3 noinit klu
 
@@ -16,45 +16,48 @@ vbit drive 0 {vdd*on}
 rbit drive pin 1k
 .ends code_bit
 
-* Quarter pulses centred on 0, 90, 180 and 270 deg, 35 ps edges
-vp1 p1_s 0 pulse(0 {vdd} {period - width/2 - edge/2} {edge} {edge} {width - edge} {period})
-vp2 p2_s 0 pulse(0 {vdd} {1.25*period - width/2 - edge/2} {edge} {edge} {width - edge} {period})
-vp3 p3_s 0 pulse(0 {vdd} {1.5*period - width/2 - edge/2} {edge} {edge} {width - edge} {period})
-vp4 p4_s 0 pulse(0 {vdd} {1.75*period - width/2 - edge/2} {edge} {edge} {width - edge} {period})
+* 50% clocks rising at -45, 45, 135 and 225 deg, 35 ps edges
+vli li_s 0 pulse(0 {vdd} {0.875*period - edge/2} {edge} {edge} {period/2 - edge} {period})
+vlq lq_s 0 pulse(0 {vdd} {0.125*period - edge/2} {edge} {edge} {period/2 - edge} {period})
+vlib lib_s 0 pulse(0 {vdd} {0.375*period - edge/2} {edge} {edge} {period/2 - edge} {period})
+vlqb lqb_s 0 pulse(0 {vdd} {0.625*period - edge/2} {edge} {edge} {period/2 - edge} {period})
 
 * One 200 ohm source resistance per group line
-rp1_0 p1_s p1_0 200
-rp1_1 p1_s p1_1 200
-rp1_2 p1_s p1_2 200
-rp1_3 p1_s p1_3 200
-rp1_4 p1_s p1_4 200
-rp1_5 p1_s p1_5 200
-rp1_6 p1_s p1_6 200
-rp1_7 p1_s p1_7 200
-rp2_0 p2_s p2_0 200
-rp2_1 p2_s p2_1 200
-rp2_2 p2_s p2_2 200
-rp2_3 p2_s p2_3 200
-rp2_4 p2_s p2_4 200
-rp2_5 p2_s p2_5 200
-rp2_6 p2_s p2_6 200
-rp2_7 p2_s p2_7 200
-rp3_0 p3_s p3_0 200
-rp3_1 p3_s p3_1 200
-rp3_2 p3_s p3_2 200
-rp3_3 p3_s p3_3 200
-rp3_4 p3_s p3_4 200
-rp3_5 p3_s p3_5 200
-rp3_6 p3_s p3_6 200
-rp3_7 p3_s p3_7 200
-rp4_0 p4_s p4_0 200
-rp4_1 p4_s p4_1 200
-rp4_2 p4_s p4_2 200
-rp4_3 p4_s p4_3 200
-rp4_4 p4_s p4_4 200
-rp4_5 p4_s p4_5 200
-rp4_6 p4_s p4_6 200
-rp4_7 p4_s p4_7 200
+rli_0 li_s li_0 200
+rli_1 li_s li_1 200
+rli_2 li_s li_2 200
+rli_3 li_s li_3 200
+rli_4 li_s li_4 200
+rli_5 li_s li_5 200
+rli_6 li_s li_6 200
+rli_7 li_s li_7 200
+rlib_0 lib_s lib_0 200
+rlib_1 lib_s lib_1 200
+rlib_2 lib_s lib_2 200
+rlib_3 lib_s lib_3 200
+rlib_4 lib_s lib_4 200
+rlib_5 lib_s lib_5 200
+rlib_6 lib_s lib_6 200
+rlib_7 lib_s lib_7 200
+rlq_0 lq_s lq_0 200
+rlq_1 lq_s lq_1 200
+rlq_2 lq_s lq_2 200
+rlq_3 lq_s lq_3 200
+rlq_4 lq_s lq_4 200
+rlq_5 lq_s lq_5 200
+rlq_6 lq_s lq_6 200
+rlq_7 lq_s lq_7 200
+rlqb_0 lqb_s lqb_0 200
+rlqb_1 lqb_s lqb_1 200
+rlqb_2 lqb_s lqb_2 200
+rlqb_3 lqb_s lqb_3 200
+rlqb_4 lqb_s lqb_4 200
+rlqb_5 lqb_s lqb_5 200
+rlqb_6 lqb_s lqb_6 200
+rlqb_7 lqb_s lqb_7 200
+
+* Enable behind 1 kohm
+xen en code_bit on=1
 
 * Thermometer words, slice k on in quarter p when k < n_p
 xt1_0 t1_0 code_bit on={0 < n1}
@@ -188,17 +191,17 @@ xt4_31 t4_31 code_bit on={31 < n4}
 
 * Array
 xarray
-+ out dvdd avdd 0 p1_0 p1_1 p1_2 p1_3 p1_4 p1_5 p1_6 p1_7 p2_0 p2_1 p2_2 p2_3
-+ p2_4 p2_5 p2_6 p2_7 p3_0 p3_1 p3_2 p3_3 p3_4 p3_5 p3_6 p3_7 p4_0 p4_1 p4_2 p4_3
-+ p4_4 p4_5 p4_6 p4_7 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_7 t1_8 t1_9 t1_10 t1_11
-+ t1_12 t1_13 t1_14 t1_15 t1_16 t1_17 t1_18 t1_19 t1_20 t1_21 t1_22 t1_23 t1_24 t1_25 t1_26 t1_27
-+ t1_28 t1_29 t1_30 t1_31 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t2_6 t2_7 t2_8 t2_9 t2_10 t2_11
-+ t2_12 t2_13 t2_14 t2_15 t2_16 t2_17 t2_18 t2_19 t2_20 t2_21 t2_22 t2_23 t2_24 t2_25 t2_26 t2_27
-+ t2_28 t2_29 t2_30 t2_31 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5 t3_6 t3_7 t3_8 t3_9 t3_10 t3_11
-+ t3_12 t3_13 t3_14 t3_15 t3_16 t3_17 t3_18 t3_19 t3_20 t3_21 t3_22 t3_23 t3_24 t3_25 t3_26 t3_27
-+ t3_28 t3_29 t3_30 t3_31 t4_0 t4_1 t4_2 t4_3 t4_4 t4_5 t4_6 t4_7 t4_8 t4_9 t4_10 t4_11
-+ t4_12 t4_13 t4_14 t4_15 t4_16 t4_17 t4_18 t4_19 t4_20 t4_21 t4_22 t4_23 t4_24 t4_25 t4_26 t4_27
-+ t4_28 t4_29 t4_30 t4_31
++ out dvdd avdd 0 en
++ li_0 li_1 li_2 li_3 li_4 li_5 li_6 li_7 lib_0 lib_1 lib_2 lib_3 lib_4 lib_5 lib_6 lib_7 lq_0 lq_1
++ lq_2 lq_3 lq_4 lq_5 lq_6 lq_7 lqb_0 lqb_1 lqb_2 lqb_3 lqb_4 lqb_5 lqb_6 lqb_7 t1_0 t1_1 t1_2 t1_3
++ t1_4 t1_5 t1_6 t1_7 t1_8 t1_9 t1_10 t1_11 t1_12 t1_13 t1_14 t1_15 t1_16 t1_17 t1_18 t1_19 t1_20
++ t1_21 t1_22 t1_23 t1_24 t1_25 t1_26 t1_27 t1_28 t1_29 t1_30 t1_31 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5
++ t2_6 t2_7 t2_8 t2_9 t2_10 t2_11 t2_12 t2_13 t2_14 t2_15 t2_16 t2_17 t2_18 t2_19 t2_20 t2_21 t2_22
++ t2_23 t2_24 t2_25 t2_26 t2_27 t2_28 t2_29 t2_30 t2_31 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5 t3_6 t3_7 t3_8
++ t3_9 t3_10 t3_11 t3_12 t3_13 t3_14 t3_15 t3_16 t3_17 t3_18 t3_19 t3_20 t3_21 t3_22 t3_23 t3_24
++ t3_25 t3_26 t3_27 t3_28 t3_29 t3_30 t3_31 t4_0 t4_1 t4_2 t4_3 t4_4 t4_5 t4_6 t4_7 t4_8 t4_9 t4_10
++ t4_11 t4_12 t4_13 t4_14 t4_15 t4_16 t4_17 t4_18 t4_19 t4_20 t4_21 t4_22 t4_23 t4_24 t4_25 t4_26
++ t4_27 t4_28 t4_29 t4_30 t4_31
 + slice_array
 
 * Pad, series inductor with the loss of Q 15, load

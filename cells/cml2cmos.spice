@@ -45,13 +45,13 @@ xm16 buf_b amp_b VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 ; matched to xm14
 xm17 buf_a buf_b VSS VSS sg13_lv_nmos w=2u l=0.13u ; two fifths of xm13
 xm18 buf_b buf_a VSS VSS sg13_lv_nmos w=2u l=0.13u ; matched to xm17
 
-* drive the pulse gates
+* drive the tree root
 xm19 OUT buf_a VSS VSS sg13_lv_nmos w=4u l=0.18u ng=2    ; long channel, so length mismatch moves the slow root edge less
 xm20 OUT buf_a VDD VDD sg13_lv_pmos w=10.5u l=0.18u ng=2 ; strong, the rising edge sets the pulse timing
 xm21 spare buf_b VSS VSS sg13_lv_nmos w=4u l=0.18u ng=2  ; loads buf_b as xm19 loads buf_a
 xm22 spare buf_b VDD VDD sg13_lv_pmos w=10.5u l=0.18u ng=2 ; matched to xm20
 
 * Estimated wire load
-xwout OUT VSS cparasitic c=4f  $ 20 um to a start and a stop input of the pulse gates
+xwout OUT VSS cparasitic c=4f  $ 20 um to the tree root
 
 .ends cml2cmos

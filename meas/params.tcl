@@ -230,7 +230,7 @@ proc params::slice_edges {{slices 32}} {
 proc params::model {} {
     set load [load]
     set array [array_impedance]
-    # One slice at each combiner position, so that the positions average as they do over a group
+    # The four slices of one group, each switching with few others as at back-off
     set edges [slice_edges 4]
     return [dict create vdda $::env(SIGNOFF_VDDA) \
         r_pmos [dict get $array r_pmos] r_nmos [dict get $array r_nmos] \

@@ -39,11 +39,13 @@ proc quarters {i q} {
     list [expr {max($i, 0)}] [expr {max(-$q, 0)}] [expr {max(-$i, 0)}] [expr {max($q, 0)}]
 }
 
-# Phase ports of the array: Φ1..Φ4 of each group of four slices
-proc group_names {prefix} {
+# Clock ports of the array: LI, LIB, LQ and LQB of each group of four slices
+set clocks {LI LIB LQ LQB}
+proc clock_names {{case upper}} {
     set list {}
-    foreach p {1 2 3 4} {
-        for {set g 0} {$g < 8} {incr g} { lappend list ${prefix}${p}_$g }
+    foreach clock $::clocks {
+        if {$case eq "lower"} { set clock [string tolower $clock] }
+        for {set g 0} {$g < 8} {incr g} { lappend list ${clock}_$g }
     }
     return $list
 }
@@ -55,22 +57,14 @@ header $out scripts/gen_netlists.tcl
 puts $out ""
 puts $out "* Supplies lead the port list, because ngspice puts braces round a node named like a parameter"
 puts $out "* (vdd, vdda) once a subcircuit line runs past about 330 characters."
-puts $out ".subckt slice_array OUT VDD VDDA VSS"
-puts $out [wrap [concat [group_names P] [names T]]]
+puts $out ".subckt slice_array OUT VDD VDDA VSS EN"
+puts $out [wrap [concat [clock_names] [names T]]]
 puts $out ""
-puts $out "* Slices, quarter p of slice k on stack position (p + k) mod 4, phases from group k / 4"
+puts $out "* Slices, clocks from group k / 4"
 for {set k 0} {$k < 32} {incr k} {
     set group [expr {$k / 4}]
-    set phases {}
-    set codes {}
-    for {set position 0} {$position < 4} {incr position} {
-        # quarter p sits on position (p + k) mod 4
-        set p [expr {(($position - $k) % 4 + 4) % 4}]
-        if {$p == 0} { set p 4 }
-        lappend phases P${p}_$group
-        lappend codes T${p}_$k
-    }
-    puts $out "xs$k [join $phases] [join $codes] OUT VDD VDDA VSS slice"
+    set lines [lmap clock $clocks {string cat $clock _ $group}]
+    puts $out "xs$k [join $lines] T1_$k T2_$k T3_$k T4_$k EN OUT VDD VDDA VSS slice"
 }
 puts $out ".ends slice_array"
 close $out
@@ -88,7 +82,6 @@ proc write_top {path name ports supply} {
     set front [dict get $supply front]
     set converter [dict get $supply converter]
     set tree [dict get $supply tree]
-    set pulse [dict get $supply pulse]
     set slice [dict get $supply slice]
     puts $out ""
     puts $out "* bias and clock input"
@@ -102,31 +95,26 @@ proc write_top {path name ports supply} {
     puts $out "xclq qp qn nb lq $converter VSS cml2cmos"
     puts $out "xclqb qn qp nb lqb $converter VSS cml2cmos"
     puts $out ""
-    puts $out "* 50% clock trees, one leaf a group"
-    foreach clock {li lib lq lqb} {
+    puts $out "* 50% clock trees, one leaf a group, complementary trunks pulled together"
+    foreach clock {li lib lq lqb} pair {lib li lqb lq} {
         set leaves {}
         for {set g 0} {$g < 8} {incr g} { lappend leaves ${clock}_$g }
-        puts $out "xtree_$clock $clock [join $leaves] $tree VSS lo_tree"
-    }
-    puts $out ""
-    puts $out "* quarter pulses beside each group"
-    for {set g 0} {$g < 8} {incr g} {
-        puts $out "xpulse$g li_$g lib_$g lq_$g lqb_$g EN p1_$g p2_$g p3_$g p4_$g $pulse VSS pulse25"
+        puts $out "xtree_$clock $clock trunk_$pair trunk_$clock [join $leaves] $tree VSS lo_tree"
     }
     puts $out ""
     puts $out "* array"
-    puts $out "xarray OUT $slice VDDA VSS"
-    puts $out [wrap [concat [group_names p] [names T]]]
+    puts $out "xarray OUT $slice VDDA VSS EN"
+    puts $out [wrap [concat [clock_names lower] [names T]]]
     puts $out "+ slice_array"
     puts $out ".ends $name"
     close $out
 }
 
 write_top [file join $root cells gayal_quad.spice] gayal_quad "VDD VDDA VSS EN CKP CKN OUT" \
-    {front VDD converter VDD tree VDD pulse VDD slice VDD}
+    {front VDD converter VDD tree VDD slice VDD}
 write_top [file join $root benches dev gayal_quad_split.inc] gayal_quad_split \
-    "VDD_FRONT VDD_CONVERTER VDD_TREE VDD_PULSE VDD VDDA VSS EN CKP CKN OUT" \
-    {front VDD_FRONT converter VDD_CONVERTER tree VDD_TREE pulse VDD_PULSE slice VDD}
+    "VDD_FRONT VDD_CONVERTER VDD_TREE VDD VDDA VSS EN CKP CKN OUT" \
+    {front VDD_FRONT converter VDD_CONVERTER tree VDD_TREE slice VDD}
 
 # Write one bench's code sources and schedule
 proc code_sources {name codes} {
@@ -180,16 +168,19 @@ puts "tx_phases ends at [format %.4g [code_sources tx_phases $phases]] s"
 puts "tx_backoff ends at [format %.4g [code_sources tx_backoff $backoff]] s"
 puts "model_agreement ends at [format %.4g [code_sources model_agreement {{32 0} {22 0} {16 0} {11 0} {8 0}}]] s"
 
-# Write static phase lines and code bits for the array runs of the model parameters
-set out [open [file join $root benches array_static_phases.inc] w]
+# Write static clock lines, enable and code bits for the array runs of the model parameters
+set out [open [file join $root benches array_static_clocks.inc] w]
 header $out scripts/gen_netlists.tcl
-puts $out "* phase line p of every group held at vdd*php through 1 kohm"
-foreach p {1 2 3 4} {
+puts $out "* clock line c of every group held at vdd*c through 1 kohm, enable high"
+foreach clock $clocks {
+    set level [string tolower $clock]
     for {set g 0} {$g < 8} {incr g} {
-        puts $out "vsp${p}_$g sp${p}_$g 0 {vdd*ph$p}"
-        puts $out "rsp${p}_$g sp${p}_$g P${p}_$g 1k"
+        puts $out "vs${level}_$g s${level}_$g 0 {vdd*$level}"
+        puts $out "rs${level}_$g s${level}_$g ${clock}_$g 1k"
     }
 }
+puts $out "vsen sen 0 {vdd}"
+puts $out "rsen sen EN 1k"
 close $out
 set out [open [file join $root benches array_static_codes.inc] w]
 header $out scripts/gen_netlists.tcl
@@ -205,8 +196,8 @@ close $out
 # Write the array instance of the parameter runs
 set out [open [file join $root benches array_instance.inc] w]
 header $out scripts/gen_netlists.tcl
-puts $out "xarray out vdd vdda 0"
-puts $out [wrap [concat [group_names P] [names T]]]
+puts $out "xarray out vdd vdda 0 EN"
+puts $out [wrap [concat [clock_names] [names T]]]
 puts $out "+ slice_array"
 close $out
 
@@ -221,7 +212,84 @@ foreach p {1 2 3 4} {
     }
 }
 puts $out ""
-puts $out "xdut vdd_front vdd_converter vdd_tree vdd_pulse vdd_slice vdda 0 en ckp ckn out"
+puts $out "xdut vdd_front vdd_converter vdd_tree vdd_slice vdda 0 en ckp ckn out"
 puts $out [wrap [names T]]
 puts $out "+ gayal_quad_split"
 close $out
+
+# Write the slices, code bits, line loads and record of lo_mismatch
+# The first window waits twelve cycles and the second six after the code change. At ss_cold the select edges
+# still move by 0.3 ps a cycle eleven cycles after the start, and after a code change the decode takes over two
+# cycles to switch and the edges move by 0.2 ps a cycle six cycles after it.
+set lo_settle_cycles 12
+set lo_window_cycles 3
+set lo_gap_cycles 6
+set lo_codes {{0 -32} {0 32}}
+set lo_slot [expr {($lo_window_cycles + $lo_gap_cycles) * $period}]
+set lo_begin [expr {$lo_settle_cycles * $period}]
+set lo_stop [expr {$lo_begin + [llength $lo_codes] * $lo_slot - $lo_gap_cycles * $period}]
+
+set out [open [file join $root benches lo_selects.inc] w]
+header $out scripts/gen_netlists.tcl
+puts $out ".param lo_stop=[format %.8g $lo_stop]"
+puts $out ""
+puts $out "* Code bits through 1 kohm with 50 ps edges, changed as each window ends"
+set levels [dict create]
+foreach code $lo_codes {
+    foreach p {1 2 3 4} n [quarters {*}$code] {
+        for {set k 0} {$k < 32} {incr k} { dict lappend levels T${p}_$k [expr {$k < $n}] }
+    }
+}
+dict for {bit sequence} $levels {
+    set points [list 0 "{vdd*[lindex $sequence 0]}"]
+    for {set index 1} {$index < [llength $sequence]} {incr index} {
+        set previous [lindex $sequence $index-1]
+        set level [lindex $sequence $index]
+        if {$level == $previous} continue
+        set change [expr {$lo_begin + $index * $lo_slot - $lo_gap_cycles * $period}]
+        lappend points [format %.6g $change] "{vdd*$previous}" [format %.6g [expr {$change + $edge}]] "{vdd*$level}"
+    }
+    set lower [string tolower $bit]
+    puts $out "vc$lower ${lower}_s 0 pwl([join $points { }])"
+    puts $out "rc$lower ${lower}_s $bit 1k"
+}
+puts $out ""
+puts $out "* Wire load of each group line, the extracted figure of the drawn array"
+foreach clock [clock_names lower] {
+    puts $out "xw$clock $clock 0 cparasitic c=13f"
+}
+puts $out ""
+puts $out "* Whole slices on their group's lines, with OUT grounded and VDDA on VDD, so every quarter-gate input is"
+puts $out "* loaded exactly as in the array. Each is its own instance, never m, so that it draws its own mismatch."
+for {set k 0} {$k < 32} {incr k} {
+    set group [expr {$k / 4}]
+    set lines [lmap clock $clocks {string cat [string tolower $clock] _ $group}]
+    puts $out "xs$k [join $lines] T1_$k T2_$k T3_$k T4_$k en 0 vdd vdd 0 slice"
+}
+puts $out ""
+puts $out "* Record the selects at the NAND inputs"
+set selects {}
+for {set k 0} {$k < 32} {incr k} { lappend selects v(xs$k.a) v(xs$k.b) }
+puts $out ".save"
+puts $out [wrap $selects]
+puts $out ".control"
+puts $out "set wr_singlescale"
+puts $out "set wr_vecnames"
+puts $out "option numdgt=12"
+puts $out "run"
+puts $out "wrdata lo_mismatch.dat"
+puts $out [wrap $selects]
+puts $out ".endc"
+close $out
+
+set out [open [file join $root benches lo_mismatch.schedule] w]
+puts $out "# Generated by scripts/gen_netlists.tcl, do not edit"
+puts $out "# I Q window_start window_cycles"
+set index 0
+foreach code $lo_codes {
+    set start [expr {$lo_begin + $index * $lo_slot}]
+    puts $out "[lindex $code 0] [lindex $code 1] [format %.6e $start] $lo_window_cycles"
+    incr index
+}
+close $out
+puts "lo_mismatch ends at [format %.4g $lo_stop] s"
