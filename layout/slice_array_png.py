@@ -21,17 +21,20 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-# Draw the whole row, and below it the left end with one group of slices
-width = 1800
+# Draw the whole row, and below it the left end with the dummy and the first slices at the
+# picture's own aspect ratio
+width = 1120
+row_height = 180
+detail_height = 980
 box = view.cellview(0).layout().top_cell().dbbox()
 view.zoom_fit()
-row = view.get_pixels(width, 280)
-end = db.DBox(box.left, box.bottom, box.left + 5.4 * 8.4, box.top)
+row = view.get_pixels(width, row_height)
+end = db.DBox(box.left, box.bottom, box.left + box.height() * width / detail_height, box.top)
 view.zoom_box(end)
-detail = view.get_pixels(width, 1600)
+detail = view.get_pixels(width, detail_height)
 
 # Stack the two pictures: each serialised buffer is its width and height, then whole rows
 pixels = row.to_bytes()[8:] + detail.to_bytes()[8:]
-picture = lay.PixelBuffer.from_bytes(struct.pack("<II", width, 280 + 1600) + pixels)
+picture = lay.PixelBuffer.from_bytes(struct.pack("<II", width, row_height + detail_height) + pixels)
 picture.write_png(png)
 print(f"slice_array_png: wrote {png}, {os.path.getsize(png) // 1024} kB")
