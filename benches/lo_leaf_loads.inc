@@ -1,35 +1,37 @@
 * Trees with group 0 in place and every other leaf under an equal load
-.include ../cells/slice.spice
 
-* Load of one leaf: the start input of one pulse gate and the stop input of another, as one inverter
-* of the same input devices
-.subckt lo_leaf_load A VDD VSS
-xmn Y A VSS VSS sg13_lv_nmos w=5.8u l=0.13u ng=4
-xmp Y A VDD VDD sg13_lv_pmos w=6.3u l=0.13u ng=3
-.ends lo_leaf_load
+* Clock inputs of the four slice mixers on a group line, as one inverter of the same devices. It holds MOS
+* directly, because ngspice fails on m for a subcircuit whose subcircuits hold subcircuits.
+.subckt lo_line_load A VDD VSS
+xmn y A VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=4
+xmp y A VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=4
+.ends lo_line_load
 
-* Leaves 1 to 7 of a tree are identical in a run without mismatch, so they share one node and one
-* load of m=7
-xtree_li li li_0 li_rest li_rest li_rest li_rest li_rest li_rest li_rest vdd 0 lo_tree
-xtree_lib lib lib_0 lib_rest lib_rest lib_rest lib_rest lib_rest lib_rest lib_rest vdd 0 lo_tree
-xtree_lq lq lq_0 lq_rest lq_rest lq_rest lq_rest lq_rest lq_rest lq_rest vdd 0 lo_tree
-xtree_lqb lqb lqb_0 lqb_rest lqb_rest lqb_rest lqb_rest lqb_rest lqb_rest lqb_rest vdd 0 lo_tree
-xload_li li_rest vdd 0 lo_leaf_load m=7
-xload_lib lib_rest vdd 0 lo_leaf_load m=7
-xload_lq lq_rest vdd 0 lo_leaf_load m=7
-xload_lqb lqb_rest vdd 0 lo_leaf_load m=7
+* Leaves 1 to 7 of a tree are identical in a run without mismatch, so they share one node and one load of m=7.
+* Their wire load of 13 fF a line, the extracted figure of the drawn array's line, stands outside it, because m
+* does not reach the capacitor inside cparasitic.
+xtree_li li trunk_lib trunk_li li_0 li_rest li_rest li_rest li_rest li_rest li_rest li_rest vdd 0 lo_tree
+xtree_lib lib trunk_li trunk_lib lib_0 lib_rest lib_rest lib_rest lib_rest lib_rest lib_rest lib_rest vdd 0 lo_tree
+xtree_lq lq trunk_lqb trunk_lq lq_0 lq_rest lq_rest lq_rest lq_rest lq_rest lq_rest lq_rest vdd 0 lo_tree
+xtree_lqb lqb trunk_lq trunk_lqb lqb_0 lqb_rest lqb_rest lqb_rest lqb_rest lqb_rest lqb_rest lqb_rest vdd 0 lo_tree
+xload_li li_rest vdd 0 lo_line_load m=7
+xload_lib lib_rest vdd 0 lo_line_load m=7
+xload_lq lq_rest vdd 0 lo_line_load m=7
+xload_lqb lqb_rest vdd 0 lo_line_load m=7
+xwli_rest li_rest 0 cparasitic c=91f
+xwlib_rest lib_rest 0 cparasitic c=91f
+xwlq_rest lq_rest 0 cparasitic c=91f
+xwlqb_rest lqb_rest 0 cparasitic c=91f
 
-* group 0, each line loaded by its four mixers and the estimated array wiring
-xpulse0 li_0 lib_0 lq_0 lqb_0 en p1_0 p2_0 p3_0 p4_0 vdd 0 pulse25
-xline1 p1_0 0 cparasitic c=10f
-xline2 p2_0 0 cparasitic c=10f
-xline3 p3_0 0 cparasitic c=10f
-xline4 p4_0 0 cparasitic c=10f
-xmix1 p1_0 vdd mix1 vdd 0 slice_nand2 m=4
-xmix2 p2_0 vdd mix2 vdd 0 slice_nand2 m=4
-xmix3 p3_0 vdd mix3 vdd 0 slice_nand2 m=4
-xmix4 p4_0 vdd mix4 vdd 0 slice_nand2 m=4
-xcomb1 mix1 0 cparasitic c=20f
-xcomb2 mix2 0 cparasitic c=20f
-xcomb3 mix3 0 cparasitic c=20f
-xcomb4 mix4 0 cparasitic c=20f
+* Group 0 lines, with the extracted wire load of the drawn array's line
+xwli_0 li_0 0 cparasitic c=13f
+xwlib_0 lib_0 0 cparasitic c=13f
+xwlq_0 lq_0 0 cparasitic c=13f
+xwlqb_0 lqb_0 0 cparasitic c=13f
+
+* Slice 0 on in quarter 1 and slices 1 to 3 off, whole, with OUT grounded and VDDA on VDD
+rt1_0 vdd t1_0 1k
+xs0 li_0 lib_0 lq_0 lqb_0 t1_0 0 0 0 en 0 vdd vdd 0 slice
+xs1 li_0 lib_0 lq_0 lqb_0 0 0 0 0 en 0 vdd vdd 0 slice
+xs2 li_0 lib_0 lq_0 lqb_0 0 0 0 0 en 0 vdd vdd 0 slice
+xs3 li_0 lib_0 lq_0 lqb_0 0 0 0 0 en 0 vdd vdd 0 slice

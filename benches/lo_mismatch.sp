@@ -1,8 +1,12 @@
-lo_mismatch: LO path from the clock pins to the slice mixer inputs, output-phase form of the quadrature error
+lo_mismatch: LO path from the clock pins to the quarter-gate inputs of all 32 slices
 .include lo_front.inc
-.include lo_groups.inc
 .include lo_divider_start.inc
-.options method=gear reltol=1e-3
+.include lo_selects.inc
+
+* ngspice's own solver, because KLU found no operating point for one ss_cold sample (design notes, "KLU in the
+* LO mismatch bench"). Every node gets 1e12 ohm to ground, because without it the factorization took fifty
+* times as long at ss_cold. The select edges moved by under 0.05 ps.
+.options method=gear reltol=1e-3 rshunt=1e12
 
 * supply and enable
 vvdd vdd 0 {vdd}
@@ -16,18 +20,13 @@ bckn ckn_s 0 v = -0.3 * min(time / 0.82n, 1) * sin(2 * 3.14159265 * 4.88e9 * tim
 rckp ckp_s ckp 50
 rckn ckn_s ckn 50
 
-* Run 5 ns, because the AC-coupled converter stages settle with a time constant near 1 ns from the
-* balanced operating point. The post measures the last three cycles.
-.tran 1p 5n 0 10p
-.save v(p1_0) v(p1_1) v(p1_2) v(p1_3) v(p1_4) v(p1_5) v(p1_6) v(p1_7) v(p2_0) v(p2_1) v(p2_2)
-+ v(p2_3) v(p2_4) v(p2_5) v(p2_6) v(p2_7) v(p3_0) v(p3_1) v(p3_2) v(p3_3) v(p3_4) v(p3_5) v(p3_6)
-+ v(p3_7) v(p4_0) v(p4_1) v(p4_2) v(p4_3) v(p4_4) v(p4_5) v(p4_6) v(p4_7)
+* clock trees as at the top level
+xtree_li li trunk_lib trunk_li li_0 li_1 li_2 li_3 li_4 li_5 li_6 li_7 vdd 0 lo_tree
+xtree_lib lib trunk_li trunk_lib lib_0 lib_1 lib_2 lib_3 lib_4 lib_5 lib_6 lib_7 vdd 0 lo_tree
+xtree_lq lq trunk_lqb trunk_lq lq_0 lq_1 lq_2 lq_3 lq_4 lq_5 lq_6 lq_7 vdd 0 lo_tree
+xtree_lqb lqb trunk_lq trunk_lqb lqb_0 lqb_1 lqb_2 lqb_3 lqb_4 lqb_5 lqb_6 lqb_7 vdd 0 lo_tree
 
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-run
-wrdata lo_mismatch.dat v(p1_0) v(p1_1) v(p1_2) v(p1_3) v(p1_4) v(p1_5) v(p1_6) v(p1_7) v(p2_0) v(p2_1) v(p2_2) v(p2_3) v(p2_4) v(p2_5) v(p2_6) v(p2_7) v(p3_0) v(p3_1) v(p3_2) v(p3_3) v(p3_4) v(p3_5) v(p3_6) v(p3_7) v(p4_0) v(p4_1) v(p4_2) v(p4_3) v(p4_4) v(p4_5) v(p4_6) v(p4_7)
-.endc
+* Run to the end of the second code window. Slices, code bits, line loads and the record are in
+* lo_selects.inc, and the windows in lo_mismatch.schedule.
+.tran 1p {lo_stop} 0 10p
 .end

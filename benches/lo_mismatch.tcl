@@ -1,48 +1,57 @@
 # lo_mismatch figures
 source [file join [file dirname [info script]] .. meas meas.tcl]
+source [file join [file dirname [info script]] .. meas tx.tcl]
 
 set carrier 2.44e9
 set period [expr {1.0 / $carrier}]
-set cycles 3
-set groups 8
 set folder $::env(SIGNOFF_DIR)
 set level [expr {$::env(SIGNOFF_VDD) / 2.0}]
+set schedule [tx::schedule [file join [file dirname [info script]] lo_mismatch.schedule]]
 puts "lo_mismatch: reading [file join $folder lo_mismatch.dat]"
 set data [wave::read [file join $folder lo_mismatch.dat]]
 set times [wave::time $data]
 
-# Measure the last whole carrier cycles
-set t1 [lindex $times end]
-set t0 [expr {$t1 - $cycles * $period}]
-
-# Build the high arcs of every phase line
-set lines [dict create]
-foreach p {1 2 3 4} {
-    for {set g 0} {$g < $groups} {incr g} {
-        set values [wave::column $data v(p${p}_$g)]
-        set rises [edges::crossings $times $values $level rise]
-        set falls [edges::crossings $times $values $level fall]
-        dict set lines $p,$g [edges::high_arcs $rises $falls $t0 $t1]
+# Check that every window folds onto the first and lies inside the record
+lassign [lindex $schedule 0] - - first cycles
+set span [expr {$cycles * $period}]
+foreach row $schedule {
+    lassign $row i q start length
+    set offset [expr {($start - $first) / $period}]
+    if {$length != $cycles || abs($offset - round($offset)) > 1e-3} {
+        error "lo_mismatch: the window of code ($i, $q) does not fold onto the first"
+    }
+    if {[lindex $times end] < $start + $span - 1e-12} {
+        error "lo_mismatch: the record ends at [lindex $times end] s, inside the window of code ($i, $q)"
     }
 }
 
-# Collect the handover overlaps at every mixer input, and refuse a line that misses pulses, because no
-# phase can be built from it
-set overlaps {}
-foreach p {1 2 3 4} {
-    set next [expr {$p % 4 + 1}]
-    for {set g 0} {$g < $groups} {incr g} {
-        set found [lo::handovers [dict get $lines $p,$g] [dict get $lines $next,$g] $t0 $t1 $period]
-        if {[llength $found] < $cycles - 1} {
-            puts "lo_mismatch: line p${p}_$g hands over [llength $found] times in $cycles cycles, the LO is not running"
-            exit 1
+# Take the selects of every slice in each window, folded onto the first
+set highs [dict create]
+set drift 0.0
+foreach row $schedule {
+    lassign $row i q
+    set shift [expr {-round(([lindex $row 2] - $first) / $period) * $period}]
+    set start [expr {$first - $shift}]
+    for {set k 0} {$k < $lo::slices} {incr k} {
+        foreach port {a b} kind [lo::selects [lo::quarters [list $i $q] $k]] {
+            if {$kind in {high low}} {
+                continue
+            }
+            set name v(xs$k.$port)
+            set arcs [lo::select_arcs $times [wave::column $data $name] $level $start \
+                [expr {$start + $span}] $cycles $name]
+            dict set highs $kind,$k [lo::shift $arcs $shift]
+            set drift [expr {max($drift, [lo::drift $arcs $start [expr {$start + $span}] $period])}]
         }
-        lappend overlaps {*}$found
     }
 }
-puts "lo_mismatch: [llength $overlaps] handovers over $cycles cycles"
-puts [format "overlap_min_ps = %.6g" [expr {1e12 * [tcl::mathfunc::min {*}$overlaps]}]]
-puts [format "overlap_max_ps = %.6g" [expr {1e12 * [tcl::mathfunc::max {*}$overlaps]}]]
+puts "lo_mismatch: [dict size $highs] selects over $cycles cycles"
+puts [format "lo_mismatch: select edges move by up to %.2f ps from cycle to cycle in the windows" \
+    [expr {$drift * 1e12}]]
 
-# Build each slice's arcs from its own group's lines
-puts [format "quad_err_deg = %.6g" [lo::quad_error [lo::slice_arcs $lines] $carrier $t0 $cycles]]
+# Print the error of the eight full codes and the select duty
+puts [format "quad_err_deg = %.6g" [lo::quad_error $highs $carrier $first $cycles]]
+lassign [lo::duty_figures $highs $first [expr {$first + $span}]] duty_min duty_max duty_diff
+puts [format "duty_min_pct = %.6g" $duty_min]
+puts [format "duty_max_pct = %.6g" $duty_max]
+puts [format "duty_diff_pct = %.6g" $duty_diff]

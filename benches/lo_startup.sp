@@ -21,13 +21,15 @@ rckn ckn_s ckn 50
 inoise ip in trrandom(2 25p 0 0.66u 0)
 
 .tran 2p 210n 0 10p
-.save v(p1_0) v(ckp) v(ckn)
+
+* Slice 0's drive net falls at the start of each quarter-1 arc, and the post counts those falls
+.save v(xs0.drive) v(ckp) v(ckn)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata lo_startup.dat v(p1_0) v(ckp) v(ckn)
+wrdata lo_startup.dat v(xs0.drive) v(ckp) v(ckn)
 .endc
 .end

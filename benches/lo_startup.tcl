@@ -7,10 +7,11 @@ set carrier 2.44e9
 puts "lo_startup: reading [file join $folder lo_startup.dat]"
 set data [wave::read [file join $folder lo_startup.dat]]
 set times [wave::time $data]
-set phi [wave::column $data v(p1_0)]
+set drive [wave::column $data v(xs0.drive)]
 set clock [lmap p [wave::column $data v(ckp)] n [wave::column $data v(ckn)] {expr {$p - $n}}]
 
-set phi_rises [edges::crossings $times $phi [expr {$vdd / 2.0}] rise]
+# Count the falls of slice 0's drive net, which the quarter gate pulls low at the start of each arc
+set arc_starts [edges::crossings $times $drive [expr {$vdd / 2.0}] fall]
 set ck_rises [edges::crossings $times $clock 0.0 rise]
 if {[lindex $times end] < 209e-9} {
     puts "lo_startup: the record ends at [lindex $times end] s, before the last window"
@@ -21,7 +22,7 @@ if {[lindex $times end] < 209e-9} {
 set events {supply 0.0 35e-9 enable 45e-9 80e-9 clock 100e-9 210e-9}
 set results [dict create]
 foreach {name event end} $events {
-    set locked [lock::time $phi_rises $ck_rises $event $carrier $end]
+    set locked [lock::time $arc_starts $ck_rises $event $carrier $end]
     if {$locked eq ""} {
         # No run of lock starts before the last 16 cycles of the window, which bounds the start time
         set bound [expr {($end - $event - $lock::cycles / $carrier) * 1e9}]

@@ -1,35 +1,138 @@
-# LO quadrature error from leaf edges
+# LO quadrature error from the select edges
 
 namespace eval lo {
     variable slices 32
+
+    # Selects (a, b) at the quarter gate for each set of quarters on in a slice
+    variable table {
+        {}    {low low}
+        1     {li lqb}
+        2     {li lq}
+        3     {lib lq}
+        4     {lib lqb}
+        {1 2} {li high}
+        {1 4} {high lqb}
+        {2 3} {high lq}
+        {3 4} {lib high}
+    }
 }
 
-proc lo::code_phase {arcs code freq t0 ncycles} {
+proc lo::quarters {code k} {
+    set result {}
+    foreach p {1 2 3 4} n [rf::quarter_codes {*}$code] {
+        if {$k < $n} {
+            lappend result $p
+        }
+    }
+    return $result
+}
+
+proc lo::selects {quarters} {
+    variable table
+    set key [lsort -integer $quarters]
+    if {![dict exists $table $key]} {
+        error "lo::selects: quarters {$quarters} do not come from a sign and magnitude code"
+    }
+    return [dict get $table $key]
+}
+
+proc lo::select_arcs {times values level t0 t1 cycles name} {
+    # Keep the crossings inside the window
+    set counts {}
+    set lists {}
+    foreach dir {rise fall} {
+        set inside {}
+        foreach t [edges::crossings $times $values $level $dir] {
+            if {$t >= $t0 && $t < $t1} {
+                lappend inside $t
+            }
+        }
+        lappend counts [llength $inside]
+        lappend lists $inside
+    }
+    lassign $counts rises falls
+
+    # A periodic select crosses once each way per cycle, give or take an edge on the window end
+    set window [format "the window at %.4g ns" [expr {$t0 * 1e9}]]
+    if {$rises + $falls == 0} {
+        error "lo::select_arcs: $name never toggles in $window, the LO is not running"
+    }
+    if {abs($rises - $cycles) > 1 || abs($falls - $cycles) > 1} {
+        error "lo::select_arcs: $name rises $rises and falls $falls times in $cycles cycles of $window,\
+            the LO is not running"
+    }
+    return [edges::high_arcs {*}$lists $t0 $t1]
+}
+
+proc lo::drift {arcs t0 t1 period} {
+    # Compare each edge with the same edge a cycle later, leaving out the ends cut by the window
+    set worst 0.0
+    foreach index {0 1} {
+        set times {}
+        foreach arc $arcs {
+            set t [lindex $arc $index]
+            if {$t > $t0 && $t < $t1} {
+                lappend times $t
+            }
+        }
+        foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
+            set worst [expr {max($worst, abs($b - $a - $period))}]
+        }
+    }
+    return $worst
+}
+
+proc lo::shift {arcs offset} {
+    lmap arc $arcs {
+        lmap t $arc {expr {$t + $offset}}
+    }
+}
+
+proc lo::intersect {first second} {
+    set result {}
+    foreach x $first {
+        foreach y $second {
+            set a [expr {max([lindex $x 0], [lindex $y 0])}]
+            set b [expr {min([lindex $x 1], [lindex $y 1])}]
+            if {$b > $a} {
+                lappend result [list $a $b]
+            }
+        }
+    }
+    return [lsort -real -index 0 $result]
+}
+
+proc lo::select_high {highs kind k t0 t1} {
+    switch -- $kind {
+        high { return [list [list $t0 $t1]] }
+        low { return {} }
+    }
+    if {![dict exists $highs $kind,$k]} {
+        error "lo::select_high: no $kind select measured in slice $k"
+    }
+    return [dict get $highs $kind,$k]
+}
+
+proc lo::code_phase {highs code freq t0 ncycles} {
     variable slices
     lassign $code i q
     if {abs($i) > $slices || abs($q) > $slices} {
         error "lo::code_phase: code {$code} exceeds $slices slices"
     }
-    set counts [rf::quarter_codes $i $q]
+    set t1 [expr {$t0 + $ncycles / double($freq)}]
 
-    # Sum the fundamentals of every slice over its selected quarters
+    # Sum the fundamentals of every slice's on-arc, the overlap of its a and b selects
     set re 0.0
     set im 0.0
     for {set k 0} {$k < $slices} {incr k} {
-        set on {}
-        foreach p {1 2 3 4} n $counts {
-            if {$k < $n} {
-                if {![dict exists $arcs $p,$k]} {
-                    error "lo::code_phase: no arcs for leaf $p,$k"
-                }
-                lappend on {*}[dict get $arcs $p,$k]
-            }
+        lassign [lo::selects [lo::quarters $code $k]] a b
+        if {$a eq "low" || $b eq "low"} {
+            continue
         }
-        if {[llength $on]} {
-            lassign [edges::fundamental [edges::union $on] $freq $t0 $ncycles] a b
-            set re [expr {$re + $a}]
-            set im [expr {$im + $b}]
-        }
+        set arcs [lo::intersect [lo::select_high $highs $a $k $t0 $t1] [lo::select_high $highs $b $k $t0 $t1]]
+        lassign [edges::fundamental $arcs $freq $t0 $ncycles] x y
+        set re [expr {$re + $x}]
+        set im [expr {$im + $y}]
     }
 
     if {$re == 0.0 && $im == 0.0} {
@@ -38,53 +141,40 @@ proc lo::code_phase {arcs code freq t0 ncycles} {
     return [expr {atan2($im, $re) * 180.0 / acos(-1)}]
 }
 
-proc lo::quad_error {arcs freq t0 ncycles} {
+proc lo::quad_error {highs freq t0 ncycles} {
     set targets {}
     set phases {}
     for {set k 0} {$k < 8} {incr k} {
         lappend targets [expr {45.0 * $k}]
-        lappend phases [lo::code_phase $arcs [rf::full_code $k] $freq $t0 $ncycles]
+        lappend phases [lo::code_phase $highs [rf::full_code $k] $freq $t0 $ncycles]
     }
     return [expr {abs([phase::worst [phase::deviations $targets $phases]])}]
 }
 
-proc lo::slice_arcs {group_arcs} {
-    variable slices
-    set result [dict create]
-    for {set k 0} {$k < $slices} {incr k} {
-        set group [expr {$k / 4}]
-        foreach p {1 2 3 4} {
-            if {![dict exists $group_arcs $p,$group]} {
-                error "lo::slice_arcs: no arcs for group line $p,$group"
-            }
-            dict set result $p,$k [dict get $group_arcs $p,$group]
-        }
+proc lo::duty_pct {arcs t0 t1} {
+    set high 0.0
+    foreach arc $arcs {
+        lassign $arc a b
+        set high [expr {$high + max(0.0, min($b, $t1) - max($a, $t0))}]
     }
-    return $result
+    return [expr {100.0 * $high / ($t1 - $t0)}]
 }
 
-proc lo::handovers {arcs next_arcs t0 t1 period} {
-    # Pair each pulse that ends inside the window with the next quarter's pulse that starts nearest its end.
-    # A next pulse cut by the window start has no real start, so it is left out.
-    set result {}
-    foreach arc $arcs {
-        set end [lindex $arc 1]
-        if {$end >= $t1 - 1e-15} {
-            continue
+proc lo::duty_figures {highs t0 t1} {
+    variable slices
+    set all {}
+    set means {}
+    foreach kind {li lib lq lqb} {
+        set sum 0.0
+        for {set k 0} {$k < $slices} {incr k} {
+            set duty [lo::duty_pct [lo::select_high $highs $kind $k $t0 $t1] $t0 $t1]
+            lappend all $duty
+            set sum [expr {$sum + $duty}]
         }
-        set best {}
-        foreach other $next_arcs {
-            if {[lindex $other 0] <= $t0 + 1e-15} {
-                continue
-            }
-            set overlap [expr {$end - [lindex $other 0]}]
-            if {$best eq "" || abs($overlap) < abs($best)} {
-                set best $overlap
-            }
-        }
-        if {$best ne "" && abs($best) < $period / 4.0} {
-            lappend result $best
-        }
+        lappend means [expr {$sum / $slices}]
     }
-    return $result
+    set min [tcl::mathfunc::min {*}$all]
+    set max [tcl::mathfunc::max {*}$all]
+    set diff [expr {[tcl::mathfunc::max {*}$means] - [tcl::mathfunc::min {*}$means]}]
+    return [list $min $max $diff]
 }

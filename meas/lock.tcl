@@ -5,7 +5,7 @@ namespace eval lock {
     variable tolerance 0.01
 }
 
-proc lock::time {phi_rises ck_rises event freq {end {}}} {
+proc lock::time {arc_starts ck_rises event freq {end {}}} {
     variable cycles
     variable tolerance
     if {[llength $ck_rises] < 2} {
@@ -25,10 +25,10 @@ proc lock::time {phi_rises ck_rises event freq {end {}}} {
     }
     set ck_period [phase::median $intervals]
 
-    # Measure each Phi1 rise from the latest clock rise
-    # A rise with no clock rise within 1.5 clock periods gets no delay, so a stopped clock never counts as lock.
+    # Measure each arc start from the latest clock rise
+    # A start with no clock rise within 1.5 clock periods gets no delay, so a stopped clock never counts as lock.
     set delays {}
-    foreach t $phi_rises {
+    foreach t $arc_starts {
         set index [lsearch -sorted -real -bisect $ck_rises $t]
         set delay {}
         if {$index >= 0} {
@@ -41,18 +41,18 @@ proc lock::time {phi_rises ck_rises event freq {end {}}} {
     }
 
     # Search for the first run that holds period and clock phase
-    set count [llength $phi_rises]
+    set count [llength $arc_starts]
     for {set first 0} {$first + $cycles < $count} {incr first} {
-        if {[lindex $phi_rises $first] < $event} {
+        if {[lindex $arc_starts $first] < $event} {
             continue
         }
         set last [expr {$first + $cycles}]
-        if {$end ne "" && [lindex $phi_rises $last] > $end} {
+        if {$end ne "" && [lindex $arc_starts $last] > $end} {
             break
         }
-        if {[lock::run_holds [lrange $phi_rises $first $last] [lrange $delays $first $last] \
+        if {[lock::run_holds [lrange $arc_starts $first $last] [lrange $delays $first $last] \
                 $period $ck_period $limit]} {
-            return [lindex $phi_rises $first]
+            return [lindex $arc_starts $first]
         }
     }
     return ""
