@@ -58,41 +58,14 @@ foreach slot $slots {
 }
 tx::figure axis_diag_db [expr {[tcl::mathop::+ {*}$axis] / [llength $axis] - [tcl::mathop::+ {*}$diagonal] / [llength $diagonal]}]
 
-# Bottom-plate on-arc of each combiner position, slices 0 to 3 over the four axis codes
-# A slice with no on-arc prints no arc figure, because a dead code already fails the rows above
-if {[catch {tx::position_arcs $data $schedule [expr {$vdda / 2.0}] {0 1 2 3}} arcs]} {
-    puts "tx_phases: $arcs, so no on-arc is printed"
-} else {
-    dict for {position width} $arcs {
-        tx::figure on_arc_pos${position}_ps [expr {$width * 1e12}]
+# Bottom-plate on-arcs of slices 0 to 3: one quarter at the axis codes, two at the diagonal codes. A dead code
+# already fails the rows above, so a slice with no on-arc prints no arc figure.
+foreach quarters {1 2} name {on_arc on_arc2} {
+    if {[catch {tx::code_arcs $data $schedule [expr {$vdda / 2.0}] {0 1 2 3} $quarters} arcs]} {
+        puts "tx_phases: $arcs, so no $name is printed"
+        continue
     }
     set widths [dict values $arcs]
-    tx::figure on_arc_ps [expr {[tcl::mathop::+ {*}$widths] / [llength $widths] * 1e12}]
-    tx::figure on_arc_spread_ps [expr {([tcl::mathfunc::max {*}$widths] - [tcl::mathfunc::min {*}$widths]) * 1e12}]
+    tx::figure ${name}_ps [expr {[tcl::mathop::+ {*}$widths] / [llength $widths] * 1e12}]
+    tx::figure ${name}_spread_ps [expr {([tcl::mathfunc::max {*}$widths] - [tcl::mathfunc::min {*}$widths]) * 1e12}]
 }
-
-# Deepest dip of slice 0, shared by quarters 1 and 2, at the 315 deg full code
-set bottom [tx::bottom_column $data 0]
-set times [wave::time $data]
-set period [expr {1.0 / $tx::carrier}]
-set shared [lsearch -inline -index 0 [lmap row $schedule {list [lrange $row 0 1] {*}[lrange $row 2 3]}] {22 -22}]
-if {$shared eq ""} { error "tx_phases: the schedule has no 315 deg full code" }
-lassign $shared code start cycles
-set stop [expr {$start + $cycles * $period}]
-set level [expr {$vdda / 2.0}]
-set arcs [edges::high_arcs [edges::crossings $times $bottom $level rise] [edges::crossings $times $bottom $level fall] $start $stop]
-set lowest {}
-foreach arc $arcs {
-    lassign $arc rise fall
-    # Only whole two-quarter arcs; a dip that splits the arc leaves none of them
-    if {$fall - $rise < 0.35 * $period || $rise <= $start || $fall >= $stop} continue
-    set margin [expr {0.2 * ($fall - $rise)}]
-    foreach t $times v $bottom {
-        if {$t > $rise + $margin && $t < $fall - $margin && ($lowest eq "" || $v < $lowest)} { set lowest $v }
-    }
-}
-if {$lowest eq ""} {
-    puts "tx_phases: slice 0 has no whole two-quarter arc at 315 deg, so its dip reaches half of VDDA"
-    set lowest $level
-}
-tx::figure dip_mv [expr {($vdda - $lowest) * 1e3}]

@@ -93,36 +93,27 @@ proc tx::bottom_column {data k} {
     error "tx::bottom_column: the record has no bottom plate of slice $k"
 }
 
-# Combiner position of quarter p in slice k
-proc tx::position {p k} {
-    return [expr {($p + $k) % 4}]
-}
-
-# Mean on-arc of each combiner position over the axis full codes
-proc tx::position_arcs {data schedule level slices} {
+# Mean bottom-plate on-arc of the given slices at each full code whose slices are on in NQUARTERS quarters
+proc tx::code_arcs {data schedule level slices quarters} {
     set times [wave::time $data]
-    set sums [dict create]
+    set result [dict create]
     foreach row $schedule {
         lassign $row i q start cycles
-        set quarters [rf::quarter_codes [expr {int($i)}] [expr {int($q)}]]
-        set active [lsearch -all -not -exact $quarters 0]
-        if {[llength $active] != 1} continue
-        set p [expr {[lindex $active 0] + 1}]
+        set counts [rf::quarter_codes [expr {int($i)}] [expr {int($q)}]]
+        if {[llength [lsearch -all -not -exact $counts 0]] != $quarters} continue
         set stop [expr {$start + int($cycles) / $tx::carrier}]
+        set sum 0.0
+        set count 0
         foreach k $slices {
             set widths [tx::arc_widths $times [tx::bottom_column $data $k] $level $start $stop]
             if {![llength $widths]} {
-                error "tx::position_arcs: slice $k has no whole on-arc at code $i $q"
+                error "tx::code_arcs: slice $k has no whole on-arc at code $i $q"
             }
-            set mean [expr {[tcl::mathop::+ {*}$widths] / [llength $widths]}]
-            dict lappend sums [tx::position $p $k] $mean
+            set sum [expr {$sum + [tcl::mathop::+ {*}$widths]}]
+            incr count [llength $widths]
         }
+        dict set result "[expr {int($i)}] [expr {int($q)}]" [expr {$sum / $count}]
     }
-    if {![dict size $sums]} { error "tx::position_arcs: the schedule has no axis code" }
-    set result [dict create]
-    foreach position [lsort -integer [dict keys $sums]] {
-        set list [dict get $sums $position]
-        dict set result $position [expr {[tcl::mathop::+ {*}$list] / [llength $list]}]
-    }
+    if {![dict size $result]} { error "tx::code_arcs: the schedule has no code on in $quarters quarters" }
     return $result
 }

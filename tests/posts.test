@@ -42,9 +42,9 @@ test posts-1.2b {a dead quarter prints the worst phase error} -body {
     removeDirectory dead_phase
 } -result 180
 
-test posts-1.2c {a dead axis code prints no on-arc but every row figure} -body {
+test posts-1.2c {a dead axis code prints no one-quarter arc but every row figure} -body {
     set figures [run_post tx_phases.tcl [record dead_arc {{0 -32}}]]
-    list [dict exists $figures on_arc_ps] [dict exists $figures dip_mv] [dict get $figures phases_ok]
+    list [dict exists $figures on_arc_ps] [dict exists $figures on_arc2_ps] [dict get $figures phases_ok]
 } -cleanup {
     removeDirectory dead_arc
 } -result {0 1 7}
@@ -64,33 +64,19 @@ test posts-1.4 {array efficiency and total power from the supply currents} -body
     removeDirectory supply
 } -result {1 1}
 
-test posts-1.5 {a square bottom plate has no dip} -body {
-    expr {[dict get [run_post tx_phases.tcl [record dip {}]] dip_mv] < 1.0}
-} -cleanup {
-    removeDirectory dip
-} -result 1
-
-test posts-1.6 {on-arcs follow the combiner position, not the slice} -body {
+test posts-1.6 {one-quarter and two-quarter arcs} -body {
     set figures [run_post tx_phases.tcl [record arcs {}]]
-    lmap position {0 1 2 3} {format %.1f [dict get $figures on_arc_pos${position}_ps]}
+    lmap name {on_arc_ps on_arc_spread_ps on_arc2_ps on_arc2_spread_ps} {format %.1f [dict get $figures $name]}
 } -cleanup {
     removeDirectory arcs
-} -result {100.0 104.0 108.0 112.0}
+} -result {106.0 12.0 206.0 12.0}
 
-test posts-1.7 {mean and spread of the on-arcs} -body {
-    set figures [run_post tx_phases.tcl [record spread {}]]
-    list [format %.1f [dict get $figures on_arc_ps]] [format %.1f [dict get $figures on_arc_spread_ps]]
-} -cleanup {
-    removeDirectory spread
-} -result {106.0 12.0}
-
-test posts-1.7b {spread with the widths in the other order} -body {
+test posts-1.7 {arc spread with the widths in the other order} -body {
     set figures [run_post tx_phases.tcl [record reverse {} -4e-12]]
-    list [lmap position {0 1 2 3} {format %.1f [dict get $figures on_arc_pos${position}_ps]}] \
-        [format %.1f [dict get $figures on_arc_spread_ps]]
+    lmap name {on_arc_ps on_arc_spread_ps on_arc2_ps on_arc2_spread_ps} {format %.1f [dict get $figures $name]}
 } -cleanup {
     removeDirectory reverse
-} -result {{100.0 96.0 92.0 88.0} 12.0}
+} -result {94.0 12.0 194.0 12.0}
 
 test posts-1.8 {axis against diagonal power} -body {
     set figures [run_post tx_phases.tcl [record ratio {}]]

@@ -110,10 +110,6 @@ test tx-3.3 {a window past the record fails} -body {
     tx::arc_widths $times $values 0.6 0.0 1e-9
 } -returnCodes error -match glob -result {*not inside the record*}
 
-test tx-3.4 {combiner position of quarter p in slice k} -body {
-    list [tx::position 1 0] [tx::position 4 0] [tx::position 1 3] [tx::position 2 1]
-} -result {1 0 0 3}
-
 test tx-3.5 {bottom plate under its extracted or its schematic name} -body {
     list [tx::bottom_column [dict create time {0 1} v(xdut.xarray.xs2_bottom) {0.1 0.2}] 2] \
         [tx::bottom_column [dict create time {0 1} v(xdut.xarray.xs2.bottom) {0.3 0.4}] 2]
