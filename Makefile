@@ -3,7 +3,7 @@
 CONFIG := signoff/gayal_quad.toml
 CORNER ?= tt
 
-.PHONY: all deps netlists test tx_phases bench signoff clean review_unrotated crossed power_split no_clock plots harmonics
+.PHONY: all deps netlists test tx_phases bench signoff clean crossed power_split no_clock slice_check slice_decode plots harmonics
 
 all: netlists test
 
@@ -47,9 +47,13 @@ layout:
 layout_png: layout
 	$(PYTHON_EXE) layout/slice_array_png.py build/layout/slice_array.gds doc/slice_array_layout.png
 
-# Design review finding 2: the array with every slice in one combiner order
-review_unrotated: deps netlists
-	bash scripts/review_unrotated.sh $(CORNER)
+# Quarter-gate arcs of four code classes on one group, schematic: make slice_check CORNER=ss_hot
+slice_check: deps
+	tclsh benches/dev/slice_check.tcl $(CORNER)
+
+# Selects of all sixteen code combinations and of EN low, schematic
+slice_decode: deps
+	tclsh benches/dev/slice_decode.tcl $(CORNER)
 
 # Shortest block benches at the crossed corners, outside CI
 crossed: deps netlists

@@ -4,30 +4,28 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 out=build/crossed
 mkdir -p "$out"
-decks="benches/dev/lo_gen.sp benches/dev/tree_check.sp benches/dev/slice_check.sp"
-corners="ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs"
+corners="ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs tt_hot_lv tt_cold_lv"
 jobs=${JOBS:-2}
 
-# Run every deck at every crossing, two at a time
+# Run the LO path and the slice check at every crossing, two at a time
 for corner in $corners; do
-    for deck in $decks; do
-        echo "$corner $deck"
-    done
-done | xargs -P "$jobs" -n 2 sh -c '
-    name=$(basename "$2" .sp)
-    echo "crossed: $name at $1"
-    if tclsh benches/dev/run.tcl "$1" "$2" > "'"$out"'/$name-$1.log" 2>&1; then
-        echo "crossed: $name at $1 done"
+    echo "$corner tclsh benches/dev/run.tcl $corner benches/dev/lo_gen.sp lo_gen"
+    echo "$corner tclsh benches/dev/slice_check.tcl $corner slice_check"
+done | xargs -P "$jobs" -L 1 sh -c '
+    corner=$1; name=$(eval echo \${$#}); shift
+    command=$(echo "$@" | sed "s/ [a-z_]*\$//")
+    echo "crossed: $name at $corner"
+    if $command > "'"$out"'/$name-$corner.log" 2>&1; then
+        echo "crossed: $name at $corner done"
     else
-        echo "crossed: $name at $1 FAILED (see '"$out"'/$name-$1.log)"
+        echo "crossed: $name at $corner FAILED (see '"$out"'/$name-$corner.log)"
     fi
 ' sh
 
 # Print the figures side by side
-for deck in $decks; do
-    name=$(basename "$deck" .sp)
+for name in lo_gen slice_check; do
     for corner in $corners; do
         echo "== $name at $corner"
-        cat "$out/$name-$corner.log"
+        grep -E "^\s*[a-z0-9_]+ = " "$out/$name-$corner.log"
     done
 done

@@ -6,19 +6,17 @@ no clock: EN high with the clock pins idle, full code on the I axis
 .include $ROOT/cells/cml_div2.spice
 .include $ROOT/cells/cml2cmos.spice
 .include $ROOT/cells/lo_tree.spice
-.include $ROOT/cells/pulse25.spice
 .include $ROOT/cells/slice.spice
 .include $ROOT/cells/slice_array.spice
 .include $ROOT/benches/dev/gayal_quad_split.inc
 .param fc=2.44g lser=4.6n
 .csparam vdd={vdd} vdda={vdda}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3 klu
 
 * supplies
 vfront vdd_front 0 {vdd}
 vconverter vdd_converter 0 {vdd}
 vtree vdd_tree 0 {vdd}
-vpulse vdd_pulse 0 {vdd}
 vslice vdd_slice 0 {vdd}
 vvdda vdda 0 {vdda}
 

@@ -16,6 +16,8 @@ set corners {
     ff_hot_lv   {process ff vdd 1.08 temp 85  rc bcs}
     ss_hot_bcs  {process ss vdd 1.08 temp 85  rc bcs}
     ff_cold_wcs {process ff vdd 1.32 temp -40 rc wcs}
+    tt_hot_lv   {process tt vdd 1.08 temp 85  rc typ}
+    tt_cold_lv  {process tt vdd 1.08 temp -40 rc typ}
 }
 if {![dict exists $corners $corner]} { puts stderr "unknown corner $corner"; exit 2 }
 set c [dict get $corners $corner]
