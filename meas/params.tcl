@@ -191,9 +191,9 @@ proc params::slice_edges {{slices 32}} {
     set data [wave::read [file join $::env(SIGNOFF_DIR) model_params_tran.dat]]
     set times [wave::time $data]
 
-    # Last four carrier periods of eight
-    set start [expr {4 * $period}]
-    set stop [expr {8 * $period - 1e-13}]
+    # Last four carrier periods of fourteen, once the AC-coupled converter stages have settled
+    set start [expr {10 * $period}]
+    set stop [expr {14 * $period - 1e-13}]
     set arcs {}
     set edge_times {}
     for {set k 0} {$k < $slices} {incr k} {
