@@ -292,11 +292,12 @@ Converter mismatch at ss_hot
 Local pulse forming
 -------------------
 
-The trees now carry the four 50% clocks and one ``pulse25`` beside each group of four slices forms the
-quarters, so no 25% pulse passes a tree. The pulse must still pass the slice's own chain (mixer, two combiner
-levels, drivers, switch), and that chain loses it at ss_hot and ss_cold. The first attempts below were run on
-the schematic with ``benches/dev/slice_check.sp`` (on-arc error is the mean bottom-plate arc less the pulse
-width at the mixer input, with a 12 ps overlap).
+In this design the trees carried the four 50% clocks and one ``pulse25`` beside each group of four slices
+formed the quarters, so no 25% pulse passed a tree. The pulse still had to pass the slice's own chain (mixer,
+two combiner levels, drivers, switch), and that chain lost it at ss_hot and ss_cold. The first attempts below
+were run on the schematic with the slice check of that design (on-arc error is the mean bottom-plate arc less
+the pulse width at the mixer input, with a 12 ps overlap). The pulse gates and this slice were replaced by the
+quarter gate of the section "Quarters at the slice's last gate".
 
 Slice chain, first-guess sizes
    Arcs of 49 to 90 ps at tt (mean error -51 ps), and position 3 never switched. The leading edge was slower
@@ -321,7 +322,7 @@ Widening logic (attempt 3)
    errors of +39, -22, +28 and +27 ps at tt, ss_hot, ss_cold and ff_cold, and lost it at 5 ps of overlap at
    both slow corners. The widening grows with the stage delay, so it cannot track the corners. The chain
    went back to equal edges at tt (+0.6 ps at tt, +5.6 ps at ff_cold, positions within 0.4 ps, 11.85 mW for
-   32 slices at tt), which is the slice in use.
+   32 slices at tt), which stayed the slice in use until the quarter gate replaced it.
 
 Why sizing cannot close the slow corners
    ``benches/dev/slice_inverter_chain.sp`` feeds plain inverters at fanout 1.5 (about 45 ps a stage at
@@ -404,8 +405,8 @@ Slice-formed quarters on the extracted array
    180 deg code 2.5 dB below the 0 deg code and 39.2 mW. The branch's slice check with those wiring loads
    (commit 9d6ccd9) lost the
    pulse at ss_hot, and sizings that kept it gave arcs of 171 to 206 ps there, which would cost the diagonal
-   codes more than a decibel. The attempt was set aside with these figures, and the circuit in use is again the
-   group pulse gates and the combiner slice, whose extracted array meets the rows at tt and ff_cold.
+   codes more than a decibel. The attempt was set aside with these figures, and the circuit went back to the
+   group pulse gates and the combiner slice, whose extracted array met the rows at tt and ff_cold.
 
 Axis against diagonal phase
    The phase deviations alternate between the axis codes (+3.5 deg) and the diagonal codes (-3.3 to -3.8
@@ -431,9 +432,10 @@ Crossed corners
 
 ``make crossed`` runs the shortest bench of each block once at the crossings that the operating ranges allow,
 outside CI, on the schematic: ss_cold_hv (ss, 1.32 V, -40 °C, resistors and capacitors wcs), ff_hot_lv (ff,
-1.08 V, 85 °C, bcs), ss_hot_bcs (ss, 1.08 V, 85 °C, bcs) and ff_cold_wcs (ff, 1.32 V, -40 °C, wcs). The
-sign-off corners stay as they are. The table below is the run of commit 33af6f7, with the doubled converter
-buffers.
+1.08 V, 85 °C, bcs), ss_hot_bcs (ss, 1.08 V, 85 °C, bcs), ff_cold_wcs (ff, 1.32 V, -40 °C, wcs), and typical
+transistors at 1.08 V and 85 and -40 °C (tt_hot_lv, tt_cold_lv). The sign-off corners stay as they are. The
+LO path runs in ``lo_gen.sp`` with every mixer of its group lines enabled, and the slice check in
+``slice_check.tcl`` on ideal 50% clocks into the trees. The table below is the run of commit 5676a92.
 
 .. list-table::
    :header-rows: 1
@@ -443,53 +445,70 @@ buffers.
      - ff_hot_lv
      - ss_hot_bcs
      - ff_cold_wcs
+     - tt_hot_lv
+     - tt_cold_lv
    * - Divider output frequency, GHz (``lo_gen.sp``)
-     - 2.440
-     - 2.440
-     - 2.440
      - 2.439
-   * - LI duty cycle, % (``lo_gen.sp``)
-     - 54.5
-     - 55.5
-     - 49.2
-     - 57.1
+     - 2.439
+     - 2.440
+     - 2.438
+     - 2.439
+     - 2.439
+   * - LI duty at the converter and at leaf 0, % (``lo_gen.sp``)
+     - 54.5, 54.0
+     - 55.5, 54.0
+     - 49.2, 51.3
+     - 57.1, 54.9
+     - 53.8, 53.8
+     - 50.5, 51.4
    * - Skew of the four trees at the leaves, ps (``lo_gen.sp``)
-     - 0.063
-     - 0.034
-     - 0.005
-     - 0.121
-   * - Overlap of adjacent pulses at a group, ps (``tree_check.sp``)
-     - 26.2
-     - 24.6
-     - 34.7
-     - 17.2
-   * - Pulse level with EN low, mV (``lo_gen.sp``)
-     - 0.45
-     - 0.45
-     - 0.40
-     - 0.50
-   * - LO power without the slices, mW (``lo_gen.sp``, generator + converters + trees + pulse gates)
-     - 26.1
-     - 18.5
-     - 16.0
-     - 28.7
-   * - Slice on-arc error, mean of four positions, ps (``slice_check.sp``)
-     - +2.4
-     - -1.9
-     - lost
-     - +5.9
-   * - Slice on-arc spread over positions, ps (``slice_check.sp``)
-     - 0.7
-     - 0.4
-     - lost
-     - 0.3
+     - 0.035
+     - 0.006
+     - 0.004
+     - 0.085
+     - 0.014
+     - 0.008
+   * - Converter and tree power, mW (``lo_gen.sp``)
+     - 7.76, 9.30
+     - 5.81, 6.27
+     - 4.82, 5.55
+     - 8.77, 9.96
+     - 5.14, 6.06
+     - 5.01, 6.08
+   * - One-quarter and two-quarter arc, ps (``slice_check.tcl``)
+     - 110.2, 214.9
+     - 101.1, 207.2
+     - 147.4, 254.9
+     - 103.7, 207.1
+     - 107.6, 217.0
+     - 111.6, 220.1
+   * - Closing-edge difference of the two on one LQB, ps (``slice_check.tcl``)
+     - -1.7
+     - -3.5
+     - -4.9
+     - -0.5
+     - -7.1
+     - -6.2
+   * - Phase split of the four classes, deg (``slice_check.tcl``)
+     - 0.75
+     - 1.14
+     - 1.07
+     - 0.41
+     - 1.92
+     - 1.74
+   * - Plate peak of a one-quarter slice, V (``slice_check.tcl``)
+     - 1.376
+     - 1.114
+     - 1.115
+     - 1.371
+     - 1.095
+     - 1.122
 
-The LO path works at every crossing. The slice loses the one-quarter pulse at ss_hot_bcs, as at the
-sign-off corners ss_hot and ss_cold, because the supply is at 1.08 V with slow transistors, which the
-section on local pulse forming explains. At 1.32 V the slow transistors pass it (ss_cold_hv). No crossing
-failed that the sign-off corners do not already fail, so no new row was added, and the slow-corner failure
-stays open in ``signoff/pending``. The group overlap exceeds the plan's 20 ps at three crossings, as it does at
-tt, ss_hot and ss_cold, because the pulse gates widen the pulse for the drawn slice chain.
+The LO path runs and the quarter reaches the switch at every crossing. Typical transistors at 1.08 V, which
+the pulse-gate slice failed on the drawn array, are held in CI by the row ``array_efficiency_tt_low_supply``
+of the drawn array alone. The whole circuit was run there with ``signoff sim ... tx_phases --corner tt --at
+vdd=1.08 --at vdda=1.08 --at temp=85,-40`` (extracted array, README results). Slow transistors at 1.32 V
+(ss_cold_hv) behave like tt, so the slow-corner failures of the sign-off corners come from the 1.08 V supply.
 
 Drawn array
 -----------
@@ -556,8 +575,8 @@ Final slice on the extracted array at tt
    on the extracted array, against +0.6 ps of error on the schematic, because the drawn wiring adds 2 to 3 fF on
    every inner node. The axis codes then fall 1.27 dB below the diagonal ones, the output power is 0.96 dBm and
    the phase error 6.97 deg, which misses its limit. The two-stage slice gave 3.77 deg at tt on its own drawn
-   array. The slice is open: it must be sized against the extracted loads, or the pulse formed at the switch
-   driver as the section on local pulse forming proposes.
+   array. The slice had to be sized against the extracted loads, or the pulse formed at the switch driver as
+   the section on local pulse forming proposes.
 
 Stronger last driver stage (attempt 1 on the tt phase error)
    ``benches/dev/slice_array_check.sp`` (schematic array with estimated wiring, ideal phase drivers, tt) puts
@@ -590,6 +609,134 @@ Redraw for the slice-formed quarters (branch ``slice-formed-quarters``, not in u
    bar (128 M2.b errors), and the via moved up. The generator rounds a finger to 10 nm, which failed LVS in a
    trial, so the script now checks the grid and draws an off-grid device as two diffusions. The spine at OUT
    carries 43.8 fF to VSS and 5.0 fF to VDDA, against 20.9 fF at the old pitch.
+
+Quarters at the slice's last gate
+---------------------------------
+
+On the drawn array of the pulse-gate design the typical part at 1.08 V lost the one-quarter pulse too: with
+``array_alone`` at tt, 1.08 V, 85 and -40 degC the axis code gave -127 and -134 dBm and 0% (``signoff sim
+signoff/slice_array.toml array_alone --corner tt --at vdd=1.08 --at vdda=1.08 --at temp=85,-40``, extracted),
+because each stage of the slice chain narrowed the pulse until ``select`` no longer reached a full low. The
+row ``array_efficiency_tt_low_supply`` of ``signoff/slice_array.toml`` now holds that case. The slice was
+redesigned as the plan's section on quarters from two half-period selects describes: a static decode, an I
+and a Q select path of 50% clocks, and a NAND2 that forms the quarter and drives the switch. The entries
+below were run on the schematic with the development benches unless they say otherwise. "Split" is the
+largest phase deviation of four code classes on one group after the common offset is removed
+(``benches/dev/slice_check.tcl``, or its forerunner with the real LO path in place of ideal clocks).
+
+Selects at ss_cold with the first sizes
+   With mixer clock devices of 0.6 and 1.2 um, a 2 and 4 um select gate driving the quarter gate directly
+   and 2.5 and 4 um tree leaves, no select toggled at ss_cold. The leaves swung only 0.04 to 0.80 V into
+   the four mixers of their group, a mixer output fell only to 0.31 V and the select gate rose to 0.56 V.
+   The selects got a two-inverter driver each and the leaves a P to N ratio of 2.
+
+Converter duty at the group lines
+   A quarter now closes on a falling edge, so the select duty sets the width of every one-quarter arc. The
+   converters give 54.7% at tt and 46.9% at ss_cold (``lo_gen.sp``), and the first leaves turned that into
+   42.2% at ss_cold and 55.2% at ff_cold on the group lines. An inverter from each trunk's complement, a
+   quarter of the root's strength, pulls the crossings of the two complementary trunks together. With it
+   the lines run at 54.0, 53.8, 49.2 and 54.3% at tt, ss_hot, ss_cold and ff_cold (``lo_gen.sp`` with
+   every mixer enabled).
+
+Closing-edge memory (design review finding 27)
+   A one-quarter arc ends while the quarter gate, the switch and the kicked select are still settling from
+   its start, so it closed 1.3 to 20 ps earlier than a two-quarter arc on the same LQB, depending on the
+   sizes and the corner. With 0.6 and 1.5 um NMOS in the select drivers the whole circuit gave 5.54 and
+   6.36 deg of phase error at tt, 1.08 V, 85 and -40 degC (``tx_phases`` on the schematic). Select drivers of
+   twice that strength brought it to 4.32 and 4.66 deg, and the split at those corners from about 3 to about
+   1 deg, for 4.6 mW more at tt.
+
+Array phase against the code
+   A development deck of the 32 switches and unit capacitors alone, gates driven by ideal pulses, puts the
+   diagonal full code 41.4 to 42.2 deg from the axis code instead of 45 deg for every switch from 2/7 to
+   5/13.5 um with 40 ps gate edges, 42.7 deg with 10 ps edges and 40.0 deg with 60 ps (tt, not committed). A
+   switching slice moves more charge through its switch when fewer slices switch with it, and it does so
+   during the gate ramp, so the diagonal arcs come out late. It adds to the memory above in the same
+   direction, which is why ``tx_phases`` shows the axis codes above and the diagonal codes below the mean.
+
+Switch and quarter-gate pull-up
+   A 3/7 um switch gave 47.6% at tt against 41.4% for the 5/13.5 um switch of the pulse-gate design, because
+   its drains waste less charge, but its slow plate fall widened the two-quarter arcs to 257 ps at tt,
+   1.08 V, 85 degC, so the diagonal codes gave 0.15 dBm there. A 2.5/6 um switch lost 0.3 dB more. A 5 um
+   NMOS with 6 um quarter-gate pull-ups closes the arcs faster: 0.95 and 1.17 dBm and 3.60 and 3.73 deg at
+   tt, 1.08 V, 85 and -40 degC, and 2.14 dBm, 2.67 deg and 37.4 mW at tt, with 2.5 and 5 um leaves and a
+   2 and 4 um trunk inverter.
+
+AM-PM at tt (five recorded attempts, not met)
+   AM-PM from full code to 12 dB back-off is 10.5 deg at tt on the schematic and 9.85 deg on the extracted
+   array, against 8 deg and 6.9 deg for the pulse-gate design. At code 8 on the I axis the plate rises
+   12.8 ps and falls 15.3 ps later than at code 32, because each of the 8 switching slices moves three
+   quarters of a unit's charge against the 24 held ones during the gate ramp. The ideal-pulse deck above
+   gives 8.5 deg for a 5/7 um switch with 40 ps gate edges, 7.15 deg for 5/10 um, 6.3 deg for 5/13.5 um,
+   7.1 deg for 5/7 um with 20 ps edges and 10.5 deg with 60 ps, so only a larger switch or a faster gate
+   lowers it. Attempts on the whole circuit at tt (schematic; AM-PM, supply power, then the phase error at
+   tt, 1.08 V, 85 and -40 degC where it was run):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Switch, quarter gate, last select driver (um)
+        - AM-PM (deg)
+        - Supply (mW)
+        - Phase error at 1.08 V (deg)
+      * - 5/7, 3/6, 3/7 (kept)
+        - 10.5
+        - 37.4
+        - 3.60, 3.73
+      * - 5/10, 3/6, 3/7
+        - 9.18
+        - not run
+        - not run
+      * - 5/10, 3/6, 1.5/3.5
+        - 9.85
+        - 34.2
+        - not run
+      * - 5/12, 3.5/6.5, 2.2/5
+        - 8.80
+        - 37.7
+        - 4.22, 4.84
+      * - 5/14, 3.5/7, 1.8/4.2
+        - 8.50
+        - 37.6
+        - 4.84, 5.91
+      * - 5/16, 4/7.5, 2.2/5
+        - 7.92
+        - 39.9
+        - not run
+
+   The extracted array adds about 1.6 mW and removes about 0.6 deg of AM-PM against the schematic. A switch
+   large enough for 8 deg needs select drivers as strong as the kept ones to hold the phase error at 1.08 V
+   under 5 deg, and together they exceed the 40 mW of supply power at tt. Raising the leaf duty to widen
+   the one-quarter arcs instead of strengthening the drivers gave 4.07 and 4.91 deg with the 5/14 um switch
+   at 38.3 mW. Sizing alone cannot meet both limits, so the row stays open at tt with its best figure and the
+   next step is a changed, reviewed design of the switch drive.
+
+One-quarter arcs on the first drawing
+   The first drawn array gave one-quarter arcs of 112.5 to 119.7 ps over the four axis codes at tt while the
+   two-quarter arcs agreed within 0.7 ps (``tx_phases``, extracted). The LI and LQB mixer outputs carried
+   4.16 fF and the LIB and LQ outputs 3.96 fF, with 1.28 fF between the LIB and LQ outputs, so each
+   one-quarter arc, which opens on one of these paths and closes on another, took the difference. The
+   mixers were redrawn until the four outputs carry 4.00 to 4.02 fF (``signoff extract``).
+
+Slow corners on the extracted array
+   With the first drawing, ss_hot gave 8 phases, -0.19 dBm, 41.4% and 10.1 deg and ss_cold 7 phases,
+   -3.48 dBm, 31.9% and 11.1 deg (``signoff sim ... tx_phases``). The selects stretch to 60 to 63% at
+   ss_hot, where the PMOS of every stage is weakest, so the two-quarter arcs reach 261 ps and the
+   diagonal codes lose output. At ss_cold the converters and the selects fall below 50%, so the one-quarter
+   arcs narrow to 80 ps and lose output on the axes. The selects of one kind spread from 33 to 52% duty over
+   the slices of a mismatch sample there (``lo_mismatch``), which puts the LO-path error at 6.0 to 9.3 deg.
+
+Code combinations that sign and magnitude cannot give
+   The plan drives both selects low for such a combination. The decode drives one of them low instead,
+   which holds the plate low just as well, joins no two clocks, and needs no extra gate:
+   ``benches/dev/slice_decode.tcl`` at tt gives the plan's selects for every legal set and a low plate
+   for the seven others and for EN low.
+
+Power by block
+   ``make power_split`` (schematic, tt, full code on the I axis) gives the lo_bias, ck_input and divider
+   1.93 mW, the converters 6.74 mW, the trees 5.65 mW, the slices 19.46 mW and the array on VDDA 3.66 mW,
+   37.4 mW in all. The plan budgeted 3, 8, 5.5, 14 and 4.5 mW. The slices draw 608 uW each, because on an
+   axis code both select paths of every slice switch into a quarter gate that must settle within a quarter.
 
 Model, decoder and EVM
 ----------------------

@@ -22,32 +22,30 @@ stands in ``signoff/pending``.
      - Drain budget counts junction plus twice the overlap (3 to 4 fF per um of NMOS). Quarter codes are sign
        and magnitude, so all 32 slices switch together on an axis. Array re-sized (28 to 30 fF unit, NMOS
        about 5 um).
-     - Rows ``array_efficiency`` and ``output_power`` at every corner. The slice development bench
-       (``benches/dev/slice_check.sp``) prints the VDDA charge per bottom-plate edge and its drain share at
-       the four corners. It is a recorded run, not part of CI.
+     - Rows ``array_efficiency`` and ``output_power`` at every corner, and ``array_alone`` on the drawn array
+       alone. The slice development bench (``make slice_check``) prints the VDDA power of a slice on in one
+       quarter. It is a recorded run, not part of CI.
    * - 2
      - ss, NAND4 inputs in the same order in every slice. The end edge of a quarter on the bottom stack
        position is 6 to 16 ps later, giving 1.3 to 4 deg of phase error at the full codes.
      - serious
      - Quarter p drives NAND4 stack position (p + k) mod 4 in slice k.
-     - Row ``phase_error`` at every corner. ``make review_unrotated CORNER=...`` runs ``tx_phases`` on a copy
-       whose array has every slice in one order, for comparison. Its result is recorded in the design notes.
-       At ss the whole circuit does not run yet, so the ss comparison is open.
+     - The NAND4 and its rotation were removed with the pulse-gate slice. The quarter gate that replaced them
+       has split stacks, so both of its inputs see each stack position in every slice (fourth round).
    * - 3
      - ss or ff_cold, converter at 48% duty and 92 ps leaves. An 8 to 10 ps gap at each handover lets the
        NAND4 inputs all be high for 17 to 37 ps, so shared slices dip.
      - serious
      - Adjacent pulses overlap by 5 to 15 ps at every leaf and corner, mismatch included.
-     - ``lo_mismatch`` prints ``overlap_min_ps`` and ``overlap_max_ps`` over every leaf and sample.
-       ``tx_phases`` prints ``dip_mv``, the deepest bottom-plate dip of slice 0 (shared between quarters 1
-       and 4) at the 315 deg full code.
+     - Superseded by the fourth round: a slice on in two adjacent quarters now sees one 50% select with the
+       other input held high, so no handover and no dip exist.
    * - 4
      - A mismatch sample with late Q-side edges. Pulse centres all move together, so a pulse-centre
        quadrature figure reads 0 while the output errs by half the skew.
      - serious
-     - ``lo_mismatch`` builds each selected slice's on-arcs from its own leaf edges at the eight full codes.
-     - Tcl tests ``lo-2.1`` and ``lo-2.2`` (Q-side skew reads half the skew, a pulse-centre measure reads 0,
-       a pure duty error reads 0), and the row ``lo_quadrature_mismatch``.
+     - ``lo_mismatch`` builds each selected slice's on-arcs from its own select edges at the eight full codes.
+     - Tcl tests of ``tests/lo.test`` (Q-side selects late by dq read dq/2, a duty common to all four selects
+       reads 0), and the row ``lo_quadrature_mismatch``.
    * - 5
      - ss_cold, where delay sigma is about 1.4 times that at tt. Samples at tt alone miss the worst corner.
      - serious
@@ -128,8 +126,7 @@ cases through it.
      - The one-slice transient at the model's corner gives the bottom-plate on-arc, and the model holds each
        quarter's closing edge late by the on-arc less a quarter.
      - The model test ``model-2.1``, and ``model_agreement`` and ``evm``, which take the on-arc from a
-       transient of the drawn array driven by the trees and pulse gates at their own corner (84.8 ps at tt,
-       so the closing edge comes early there and the model takes the intersection of the two quarters).
+       transient of the drawn array driven by the trees at their own corner.
    * - 15
      - ``lo_startup`` after an EN pulse or a supply ramp. With the tails off every latch output returns to
        VDD, so the start split decays and the symmetric LO path sits at an exact equilibrium.
@@ -142,8 +139,9 @@ cases through it.
      - 315 deg full code with the LI and LIB trees 1 ps late and combiner positions 2 and 3 12 ps longer gives
        0.68 deg against a 0.5 deg systematic term.
      - minor
-     - Tree skew under 0.5 ps, combiner positions within 8 ps.
-     - Row ``phase_error`` at every corner, and ``on_arc_spread_ps`` in ``tx_phases``.
+     - Tree skew under 0.5 ps. The combiner positions went with the pulse-gate slice.
+     - Row ``phase_error`` at every corner, and ``on_arc_spread_ps`` and ``on_arc2_spread_ps`` in
+       ``tx_phases``.
    * - 17
      - A clock sine that starts at full amplitude leaves an offset through the ``ck_input`` high-pass, 0.67 ps
        of I/Q skew at first and 0.17 deg after 2 ns.
@@ -155,8 +153,7 @@ cases through it.
        above the NMOS threshold.
      - minor
      - Overlap floor of 5 ps at the mixer inputs at every corner and sample.
-     - ``lo_mismatch`` prints ``overlap_min_ps`` and ``overlap_max_ps`` over every handover at every mixer
-       input and sample, and ``tx_phases`` prints ``dip_mv``.
+     - Superseded by the fourth round, which has no handover.
    * - 19
      - Planted faults rerun their rows at every corner, about 30 CPU minutes, not 20.
      - minor
@@ -174,7 +171,8 @@ every mux and gate is symmetric in its own stacks. One reviewer who had no part 
 through the change with only the specification, the plan and the change in hand, before the array was
 redrawn. The change was then built and drawn on the branch ``slice-formed-quarters``, and set aside when its
 extracted array lost the quarter at ss_hot again and gave 15.2 deg of phase error at tt (design notes). The
-findings below and their runs belong to that branch. The circuit in use keeps the second plan.
+findings below and their runs belong to that branch, and the development benches they name were those of
+the branch.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +235,72 @@ findings below and their runs belong to that branch. The circuit in use keeps th
        inputs. ``lo_mismatch`` prints the clock duty of the lines instead, and builds the quarters from
        rising edges. The model run drives the slices through the group clock gates. The block keeps its name.
      - ``slice_check.sp`` prints the overlap, ``lo_mismatch`` prints ``duty_min_pct`` and ``duty_max_pct``.
+
+Fourth round: the quarter formed at the slice's last gate
+---------------------------------------------------------
+
+The group pulse gates still lost the quarter at ss_hot and ss_cold, and on the drawn array at typical
+transistors and 1.08 V as well. The plan then formed every quarter at the slice's last gate, a NAND2 of an I
+select and a Q select that carry 50% clocks. One reviewer, with only the specification, the changed plan,
+the cells of the time and the measured figures, worked cases through it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - ss_hot, a one-quarter arc against a two-quarter arc on the same LQB. A NAND2 at fanout 2.5 into the
+       switch is still 9% from the rail when a 102.5 ps arc closes, so the arc closes early.
+     - serious
+     - NAND2 and select drivers sized against the difference of the closing edges.
+     - ``make slice_check CORNER=...`` prints ``close_diff_ps`` and ``split_deg``. The difference is not
+       under 1 ps at ss_hot and ss_cold, so row ``phase_error`` stays *open* there (design notes, closing-edge
+       memory).
+   * - 28
+     - LI and LIB selects at 47% duty, LQ and LQB at 53%. Quarters 1 and 3 move one way and 2 and 4 the
+       other, by 5.4 deg.
+     - serious
+     - Mux inputs alike, and the complementary trunks pulled together.
+     - ``lo_mismatch`` prints ``duty_diff_pct``, and a Tcl test in ``tests/lo.test`` reads 5.4 deg from
+       synthetic 47% and 53% selects.
+   * - 29
+     - Mismatch at ss_cold within 40 mW. Scaling the shared stages alone to reach 2.5 deg costs about 31 mW.
+     - serious
+     - Split of the term by block before sizing; if 2.5 deg cannot close within 40 mW, the analysis and
+       three attempts are recorded.
+     - Row ``lo_quadrature_mismatch`` at every corner and ``supply_power``. *Open* at ss_cold (design
+       notes, slow corners on the extracted array).
+   * - 30
+     - ss_hot, axis against diagonal. If the split scales with switch resistance it passes the phase row
+       alone.
+     - serious
+     - Cause measured before sizing the switch.
+     - A development deck of switches and capacitors driven by ideal pulses (design notes, array phase
+       against the code), and rows ``phase_error`` and ``array_efficiency``.
+   * - 31
+     - AM-PM at 12 dB back-off. An axis code of 8 leaves 24 slices holding the top plate.
+     - serious
+     - An AM-PM term of at most 6 deg in the phase budget, and the switch lever judged on AM-PM too.
+     - Row ``am_pm`` at every corner. *Open* at tt (9.85 deg, design notes, AM-PM at tt).
+   * - 32
+     - ``lo_mismatch`` with all 32 select paths, about 130 CPU minutes over 80 samples with eight windows.
+     - minor
+     - Two code windows, (0, -32) and (0, 32), carry every select edge through both paths.
+     - ``.ci/run`` prints its elapsed time.
+   * - 33
+     - A sign change that holds T1 and T3 high together may join the LI and LIB leaves.
+     - minor
+     - Any combination that sign and magnitude cannot give holds one select low, so the plate stays low and
+       no two clocks meet.
+     - ``make slice_decode CORNER=tt`` runs all sixteen combinations and EN low.
+   * - 34
+     - Typical transistors, 1.08 V, -40 and 85 degC, drawn array. The slice chain lost the quarter on the axis
+       codes, a case that no locked corner held.
+     - serious
+     - The quarter gate of this round.
+     - Row ``array_efficiency_tt_low_supply`` of ``signoff/slice_array.toml``.

@@ -10,18 +10,21 @@ array split into separate I and Q halves (Zanen, Klumperink and Nauta, "Analysis
 Polar and Quadrature Switched Capacitor PAs", Section IV).
 
 ```
-CKP/CKN ─► ck_input ─► cml_div2 ─► cml2cmos ×4 ─► lo_tree ×4 ───► pulse25 ×8 ───► slice_array (32 × slice)
-4.88 GHz       ▲        (÷2)        LI, LIB,       50% clocks,      one per group     │ VDDA
-50 Ω source  lo_bias ◄── EN         LQ, LQB        8 leaves each    of four slices,   OUT ── L (Q 15) ── 50 Ω
-                                                                    Φ1..Φ4 (25%), EN
-T1..T4[31:0] ───────────────────────────────────────────────────────────────────────► slice_array
+CKP/CKN ─► ck_input ─► cml_div2 ─► cml2cmos ×4 ─► lo_tree ×4 ──────────► slice_array (32 × slice)
+4.88 GHz       ▲        (÷2)        LI, LIB,       50% clocks, one leaf       │ VDDA
+50 Ω source  lo_bias ◄── EN         LQ, LQB        a group of four slices     OUT ── L (Q 15) ── 50 Ω
+                         │                                                    ▲
+T1..T4[31:0], EN ────────┴────────────────────────────────────────────────────┘
 ```
 
-The trees carry 50% clocks, and each group of four slices forms its own quarter pulses from the rising edges of
-the four clocks, so no 25% pulse passes a tree. Inside each slice, four NAND2 mixers select the quarters of its
-code, two levels of two-high stacks combine them, and a four-stage driver turns on the switch inverter on VDDA.
-The slice array is drawn in Magic Tcl from the kit's device generators (`layout/slice_array.tcl`), and every
-whole-circuit bench simulates its extracted netlist.
+The trees carry 50% clocks to every group of four slices, and the trunks of complementary trees are pulled
+together by a weak inverter, which halves the converter duty error at the leaves. Each slice decodes its
+four code bits into an I select (LI, LIB, held high or held low) and a Q select (LQB, LQ, high or low). Each
+select passes NAND-type mixers, a select gate and a two-inverter driver, and a NAND2 of the two selects (the
+quarter gate) drives the switch inverter on VDDA, so the 25% quarter exists only at the quarter gate's output
+and crosses one gate and the switch. A slice on in two adjacent quarters sees one 50% select with the other
+held high. The slice array is drawn in Magic Tcl from the kit's device generators (`layout/slice_array.tcl`),
+and every whole-circuit bench simulates its extracted netlist.
 
 ![slice_array layout](doc/slice_array_layout.png)
 
@@ -96,7 +99,8 @@ targets whose results are recorded in `doc/design_notes.rst`:
 | `make layout`, `make layout_png` | The slice array GDS in build/layout, and the layout picture in doc/ |
 | `make power_split` | Supply power of each block group at tt, full code on an axis and a diagonal |
 | `make crossed` | The shortest bench of each block at the crossed corners |
-| `make review_unrotated CORNER=...` | `tx_phases` on a copy whose slices all use one combiner order (schematic) |
+| `make slice_check CORNER=...` | On-arcs of four code classes on one group and the edges they share (schematic) |
+| `make slice_decode CORNER=...` | Selects of all sixteen code combinations and of EN low (schematic) |
 | `make no_clock CORNER=...` | The whole circuit with EN high and the clock pins idle (schematic) |
 | `make harmonics RUN=...` | Harmonics at the load for each full code of a `tx_phases` run folder |
 | `make plots BACKOFF=... PHASES=... LABEL=...` | The datasheet curves from `tx_backoff` and `tx_phases` run folders (installs matplotlib in build/venv) |
