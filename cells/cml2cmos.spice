@@ -47,7 +47,7 @@ xm18 buf_b buf_a VSS VSS sg13_lv_nmos w=2u l=0.13u ; matched to xm17
 
 * drive the tree root
 xm19 OUT buf_a VSS VSS sg13_lv_nmos w=4u l=0.18u ng=2    ; long channel, so length mismatch moves the slow root edge less
-xm20 OUT buf_a VDD VDD sg13_lv_pmos w=10.5u l=0.18u ng=2 ; strong, the rising edge sets the pulse timing
+xm20 OUT buf_a VDD VDD sg13_lv_pmos w=10.5u l=0.18u ng=2 ; strong, into the 24 um tree root
 xm21 spare buf_b VSS VSS sg13_lv_nmos w=4u l=0.18u ng=2  ; loads buf_b as xm19 loads buf_a
 xm22 spare buf_b VDD VDD sg13_lv_pmos w=10.5u l=0.18u ng=2 ; matched to xm20
 

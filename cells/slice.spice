@@ -26,7 +26,7 @@ xmpe Y E VDD VDD sg13_lv_pmos w=0.3u l=0.13u     $ static hold while disabled
 
 * Select gate, NAND of the two mixers with split stacks, so both inputs see each stack position
 .subckt slice_select A B Y VDD VSS
-xmpa Y A VDD VDD sg13_lv_pmos w=0.8u l=0.13u     $ fanout about 2.5 into the first driver
+xmpa Y A VDD VDD sg13_lv_pmos w=0.8u l=0.13u     $ fanout 3 into the first driver
 xmpb Y B VDD VDD sg13_lv_pmos w=0.8u l=0.13u     $ as xmpa
 xmna Y A mida VSS sg13_lv_nmos w=0.4u l=0.13u    $ two stacks of half width in parallel
 xmnb mida B VSS VSS sg13_lv_nmos w=0.4u l=0.13u  $ as xmna
@@ -36,7 +36,7 @@ xmnd midb A VSS VSS sg13_lv_nmos w=0.4u l=0.13u  $ as xmna, order swapped
 
 * Select driver, two inverters tapered into the quarter gate
 .subckt slice_driver IN OUT VDD VSS
-xm1n mid IN VSS VSS sg13_lv_nmos w=1.2u l=0.13u       $ fanout 2.5
+xm1n mid IN VSS VSS sg13_lv_nmos w=1.2u l=0.13u       $ fanout 3
 xm1p mid IN VDD VDD sg13_lv_pmos w=2.4u l=0.13u       $ twice xm1n
 xm2n OUT mid VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2   $ fanout 1.3, so the kick of the quarter gate settles within the quarter
 xm2p OUT mid VDD VDD sg13_lv_pmos w=7u l=0.13u ng=2   $ strong rise, so the quarter opens on a fast edge

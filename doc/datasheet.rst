@@ -9,8 +9,9 @@ into a 50 Ω load. The decoder ``iq_decoder`` turns signed I/Q samples at 64 MHz
 Thirty-two unit slices switch the bottom plates of one capacitor array between VDDA and ground. A four-phase
 LO at 25% duty lets each quarter of the carrier switch the slices that its own word selects, so the
 open-circuit output in quarter p is n_p/32 of VDDA. A slice may be on in an I quarter and a Q quarter of the same
-cycle. The LO trees carry 50% clocks, and a pulse gate beside each group of four slices forms the quarter pulses
-from the rising edges of the four clocks.
+cycle. The LO trees carry 50% clocks to every group of four slices. Each slice selects one I clock (LI or LIB)
+and one Q clock (LQB or LQ), or holds either select high or low, from its own code bits, and a NAND2 of the
+two selects forms its quarter and drives its switch, so the quarter crosses one gate and the switch.
 
 Every figure in this datasheet names the run that made it and says whether it comes from the model, the
 schematic or the extracted layout. In the whole-circuit runs the slice array is the extracted drawn layout and
@@ -33,7 +34,7 @@ Ports
    * - EN
      - input
      - VDD
-     - High enables the bias and the LO. Low holds the quarter pulses and every bottom plate low
+     - High enables the bias and the LO. Low holds every bottom plate low
    * - T1[31:0] to T4[31:0]
      - input
      - VDD
@@ -45,7 +46,7 @@ Ports
    * - VDD
      - supply
      - 1.08 to 1.32 V
-     - LO path, slice mixers and drivers
+     - LO path, slice decode, selects and quarter gates
    * - VDDA
      - supply
      - 1.08 to 1.32 V
@@ -114,12 +115,11 @@ charge to redistribution there. The price is even harmonics on the axes (see Har
 Results
 -------
 
-Limits are the specification's. "CI" is the fresh-clone ``.ci/run`` of commit df0d7bb, with the extracted
-array and the transient settings of the design notes' "Run time" section. "Array alone" is
-``signoff sim signoff/slice_array.toml array_alone`` of commit 5c05143 at each corner, the drawn array with the
-bench settings that CI now uses. A slow
-corner marked "no output" is one where the slice chain loses the one-quarter pulse, so the axis codes give no
-output (see Known limitations).
+Limits are the specification's. "Run" is ``signoff run`` of both configurations on commit 5676a92. The
+model rows come from ``model_agreement`` and ``evm`` run on commit 9e6a94d, which takes the model's parameters
+from a transient with the LO path; the circuit is the same in both commits. "1.08 V" is
+``signoff sim signoff/gayal_quad.toml tx_phases --corner tt --at vdd=1.08 --at vdda=1.08 --at temp=85,-40`` of
+the same circuit, typical transistors at the low end of the supply, which no locked corner holds.
 
 .. list-table::
    :header-rows: 1
@@ -130,205 +130,234 @@ output (see Known limitations).
      - ss_hot
      - ss_cold
      - ff_cold
-   * - Good phases of eight (tx_phases; extracted, CI)
+   * - Good phases of eight (tx_phases; extracted, run)
      - at least 8
      - 8
-     - 0
-     - 0
      - 8
-   * - Output power, least of eight phases (tx_phases; extracted, CI)
+     - 8
+     - 8
+   * - Output power, least of eight phases (tx_phases; extracted, run)
      - at least 0 dBm
-     - 2.07 dBm
-     - no output
-     - no output
-     - 3.18 dBm
-   * - Array efficiency, least of eight phases (tx_phases; extracted, CI)
+     - 1.99 dBm
+     - -0.11 dBm, missed
+     - -2.62 dBm, missed
+     - 3.12 dBm
+   * - Array efficiency, least of eight phases (tx_phases; extracted, run)
      - at least 30%
-     - 41.4%
-     - no output
-     - no output
-     - 41.5%
-   * - Output-phase error (tx_phases; extracted, CI)
+     - 45.7%
+     - 41.8%
+     - 35.8%
+     - 46.2%
+   * - Output-phase error without mismatch (tx_phases; extracted, run)
      - at most 5°
-     - 3.96°
-     - 180° printed, no output
-     - 180° printed, no output
-     - 1.17°
-   * - Total supply power at full code (tx_phases; extracted, CI)
+     - 2.62°
+     - 11.5°, missed
+     - 12.1°, missed
+     - 1.45°
+   * - Output-phase error with the LO-path quadrature error added (tx_phases and lo_mismatch; run)
+     - at most 5°
+     - 5.78°, missed
+     - 29.3°, missed
+     - 28.9°, missed
+     - 4.05°
+   * - Total supply power at full code (tx_phases; extracted, run)
      - at most 40 mW at tt
-     - 38.0 mW
+     - 38.9 mW
      -
      -
-     - 49.9 mW (not judged)
-   * - Bottom-plate on-arc at full code, mean of four positions and spread (tx_phases; extracted, CI)
+     - 50.3 mW (not judged)
+   * - One-quarter on-arc, mean over the axis codes and spread (tx_phases; extracted, run)
      -
-     - 110.5 ps, 3.6 ps
-     - no whole arc
-     - no whole arc
-     - 116.9 ps, 1.4 ps
-   * - Axis against diagonal power (tx_phases; extracted, CI)
+     - 116.2 ps, 2.8 ps
+     - 141.4 ps, 12.5 ps
+     - 82.3 ps, 27.2 ps
+     - 115.9 ps, 1.2 ps
+   * - Two-quarter on-arc, mean over the diagonal codes and spread (tx_phases; extracted, run)
+     -
+     - 224.4 ps, 0.4 ps
+     - 260.1 ps, 2.2 ps
+     - 198.8 ps, 6.4 ps
+     - 221.4 ps, 0.5 ps
+   * - Axis against diagonal power (tx_phases; extracted, run)
      - +0.24 dB ideal
-     - +0.91 dB
-     -
-     -
-     - +1.20 dB
-   * - AM-PM to 12 dB back-off (tx_backoff; extracted, CI)
+     - +1.02 dB
+     - +1.75 dB
+     - -2.61 dB
+     - +1.07 dB
+   * - AM-PM to 12 dB back-off (tx_backoff; extracted, run)
      - at most 8°
-     - 6.90°
-     - 180° printed, no output
-     - 180° printed, no output
-     - 3.80°
-   * - Array efficiency at 6 dB back-off, stretch (tx_backoff; extracted, CI)
+     - 9.85°, missed
+     - 19.3°, missed
+     - 14.6°, missed
+     - 5.51°
+   * - Array efficiency at 6 dB back-off, stretch (tx_backoff; extracted, run)
      - at least 20%
-     - 21.3%
-     - 0
-     - 0
-     - 22.4%
-   * - LO quadrature error, mean + 3σ of 20 samples (lo_mismatch; schematic LO, CI)
+     - 23.9%
+     - 19.9%, missed
+     - 13.7%, missed
+     - 25.2%
+   * - LO quadrature error, mean + 3σ of 20 samples (lo_mismatch; schematic LO and slices, run)
      - at most 5°
-     - 3.78°
-     - 4.97°
-     - 5.16°
-     - 2.51°
-   * - Overlap of adjacent pulses at the mixer inputs, 20 samples (lo_mismatch; schematic LO, CI)
-     - 5 to 20 ps in the plan
-     - 19.2 to 30.3 ps
-     - 22.8 to 39.8 ps
-     - 23.9 to 40.5 ps
-     - 13.7 to 20.9 ps
-   * - LO lock after supply, enable or clock (lo_startup; schematic LO, CI)
+     - 3.16°
+     - 17.8° (18 samples), missed
+     - 16.9°, missed
+     - 2.60°
+   * - Select duty at the quarter-gate inputs over 20 samples (lo_mismatch; schematic, run)
+     - 48.5 to 51.5% in the plan
+     - 50.7 to 58.5%
+     - 45.3 to 99.6%
+     - 14.3 to 73.0%
+     - 51.8 to 56.8%
+   * - LO lock after supply, enable or clock (lo_startup; schematic LO, run)
      - at most 100 ns
-     - 14.1 ns
-     - 18.8 ns
-     - 20.9 ns
-     - 10.1 ns
-   * - Array efficiency of the drawn array alone (array_alone; extracted, array alone)
+     - 14.7 ns
+     - 19.4 ns
+     - 22.3 ns
+     - 10.2 ns
+   * - Array efficiency of the drawn array alone (array_alone; extracted, run)
      - at least 30%
-     - 42.1%
-     - 0
-     - 0
-     - 42.1%
-   * - EVM of the 802.15.4 stream (evm; model, CI)
+     - 46.6%
+     - 46.7%
+     - 48.5%
+     - 46.5%
+   * - EVM of the 802.15.4 stream (evm; model, run of 9e6a94d)
      - at most -25 dB
      - -200 dB (floor)
-     - no parameters
-     - no parameters
      - -200 dB (floor)
-   * - Model against transistors, five codes at 0° (model_agreement; model and extracted, CI)
+     - -200 dB (floor), from a model that misses its agreement here
+     - -200 dB (floor)
+   * - Model against transistors, five codes at 0° (model_agreement; model and extracted, run of 9e6a94d)
      - at most 0.5 dB
-     - 0.26 dB
-     - no parameters
-     - no parameters
-     - 0.18 dB
-   * - Decoder bench failures and unknown outputs after reset (decoder_bench; RTL, CI)
+     - 0.11 dB
+     - 0.37 dB
+     - 0.91 dB, missed
+     - 0.07 dB
+   * - Decoder bench failures and unknown outputs after reset (decoder_bench; RTL, run)
      - 0 and 0
      - 0 and 0
      -
      -
      -
-   * - Decoder setup and hold slack, slow and fast corners with 5% derate (decoder_flow; routed, CI)
+   * - Decoder setup and hold slack, slow and fast corners with 5% derate (decoder_flow; routed, run)
      - at least 0 ns
      - 10.92 ns, 0.179 ns
      -
      -
      -
-   * - Decoder detailed-route violations (decoder_flow; routed, CI)
+   * - Decoder detailed-route violations (decoder_flow; routed, run)
      - 0
      - 0
      -
      -
      -
 
-The total supply power is judged at tt only. At ss_hot and ss_cold the model has no parameters, because the
-slice transient that gives the on-arc has no on-arc when the slice chain loses the pulse, so ``evm`` and
-``model_agreement`` print no figure there.
+Typical transistors at 1.08 V, whole circuit with the extracted array ("1.08 V" above), and the drawn array
+alone (``array_alone`` in the run of 5676a92):
 
-Main curves
------------
+.. list-table::
+   :header-rows: 1
 
-Output power and array efficiency against code at 0° and 45° (``tx_backoff`` at tt in the CI of commit df0d7bb,
-extracted array):
+   * - Figure (bench)
+     - Limit
+     - 85 °C
+     - -40 °C
+   * - Good phases of eight (tx_phases)
+     - at least 8
+     - 8
+     - 8
+   * - Output power, least of eight phases (tx_phases)
+     - at least 0 dBm
+     - 0.84 dBm
+     - 0.74 dBm
+   * - Array efficiency, least of eight phases (tx_phases)
+     - at least 30%
+     - 45.3%
+     - 47.5%
+   * - Output-phase error without mismatch (tx_phases)
+     - at most 5°
+     - 4.54°
+     - 4.55°
+   * - Array efficiency of the drawn array alone (array_alone)
+     - at least 30%
+     - 46.3%
+     - 48.0%
 
-.. image:: datasheet_backoff.png
+The total supply power is judged at tt only. The specification's phase-error row adds the LO-path
+quadrature error of ``lo_mismatch`` to the phase error of ``tx_phases``, so at tt the sum of 2.62° and 3.16°
+misses it, while each part alone is under 5°.
 
-AM-PM, the phase change from full code against back-off (``tx_backoff`` at tt in the same CI). The largest
-change is 6.90° at (8, 0):
+Layout
+------
 
-.. image:: datasheet_ampm.png
-
-Phase deviation and output power at the eight full codes (``tx_phases`` at tt in the same CI). The axis codes
-lead by 3.6 to 4.0° and the diagonal codes lag by 3.7 to 3.9°:
-
-.. image:: datasheet_phases.png
-
-The drawn slice array, 288.6 by 38.7 µm, 32 slices at an 8.4 µm pitch with a dummy at each end:
+The drawn slice array, 245.8 by 55.5 µm, 32 slices at a 7.14 µm pitch with a dummy at each end:
 
 .. image:: slice_array_layout.png
 
 What the 1.2 V bulk process changes
 -----------------------------------
 
-The ideal Q25 array delivers P = α²·VDDA²/(π²·R_L) into the load, the amplitude at |I + jQ| = 32 being
+The ideal Q25 array delivers P = α²·VDDA²/(π²·R_L) into the load, the amplitude at \|I + jQ\| = 32 being
 √2·VDDA/π (Zanen, Klumperink and Nauta, "Analysis of Switched Capacitor Losses in Polar and Quadrature Switched
-Capacitor PAs", Section IV.A). At 1.2 V and 50 Ω that is 4.65 dBm. ``tx_phases`` at tt (CI of df0d7bb) gives 3.06 dBm at (32, 0) and
-2.12 dBm at (22, 22). The model's parameters, taken from runs of the drawn array at tt (``model_agreement``),
-account for most of the difference.
+Capacitor PAs", Section IV.A). At 1.2 V and 50 Ω that is 4.65 dBm. ``tx_phases`` at tt (run of 5676a92) gives
+3.20 dBm at (32, 0) and 2.02 dBm at (22, 22).
 
 Switch sizing
    A thin-oxide switch at 1.2 V has a high on-resistance for its drain capacitance, and the drain capacitance
-   costs 32·VDDA²·f for every femtofarad on an axis. The switch is 5 µm NMOS and 13.5 µm PMOS with shared drains,
-   which gives the array 6.36 Ω through the PMOS switches and 4.08 Ω through the NMOS switches at the carrier
-   (AC run of the extracted array, tt). With the 4.70 Ω loss of the inductor, the resistive divider alone
-   costs about 1.5 dB against the ideal expression (a time-averaged switch resistance of 4.65 Ω). The sign and
-   magnitude code puts no charge-sharing loss on an axis: the switched-capacitor loss of Section II.B of the
-   same paper, with |Δn| = 32 at both edges, is zero there, and the 4.27 mW that VDDA delivers at (32, 0) in
-   that run is the 2.02 mW in the load, the switch resistance and the drain and gate-drain charge of the
-   switches. At (22, 22) two edges a period move 22 slices each, which costs
-   2·f·½·(22/32)(10/32)·C·VDDA² = 0.73 mW with the 970 fF series capacitance (AC run), against the 3.91 mW that
-   VDDA delivers and 1.63 mW in the load. For comparison, the paper's expression for its offset-code Q25 array
-   (Section IV.B, equation 19) gives 1.36 mW at full scale for the same capacitance and supply.
+   costs 32·VDDA²·f for every femtofarad on an axis. The switch is 5 µm NMOS and 7 µm PMOS with shared drains,
+   which gives the array 11.2 Ω through the PMOS switches and 4.11 Ω through the NMOS switches at the carrier
+   (AC run of the extracted array at tt in ``model_agreement``). Weighted by the one-quarter arc of 116 ps,
+   the time-averaged switch resistance on an axis is about 6.1 Ω, which with the 4.70 Ω loss of the inductor
+   costs about 1.7 dB against the ideal expression. The sign and magnitude code puts no charge-sharing loss on
+   an axis: the switched-capacitor loss of Section II.B of the same paper, with \|Δn\| = 32 at both edges, is
+   zero there, and the 3.85 mW that VDDA delivers at (32, 0) is the 2.09 mW in the load, the switch resistance
+   and the drain and gate-drain charge of the switches. At (22, 22) two edges a period move 22 slices each,
+   which costs 2·f·½·(22/32)(10/32)·C·VDDA² = 0.73 mW with the 968 fF series capacitance, against the 3.46 mW
+   that VDDA delivers and 1.59 mW in the load. The paper's expression for its offset-code Q25 array (Section
+   IV.B, equation 19) gives 1.36 mW at full scale for the same capacitance and supply. The PMOS is narrower
+   than its resistance would ask, because the switch gates are the load of the quarter gate in every slice.
+   That keeps the supply power under 40 mW at tt but costs AM-PM: at code 8 the eight switching slices move
+   their charge against the 24 held ones through this resistance, which sets the AM-PM of 9.85° at tt.
 
 Edge rate
-   The switch gates take 51 ps from 10 to 90% at tt (slice transient, extracted array), a fifth of a quarter
-   period. The edge acts as a rectangular filter of 64.3 ps on the open-circuit output, which lowers the
-   fundamental by sinc(π·f·t_tr), 0.36 dB (Section VI of the same paper, equation 20). The timing of a
-   switching slice also depends on how many others switch with it: on an axis at full code all 32 switch and
-   the top plate follows them, on a diagonal ten slices hold the top plate. The diagonal codes lag the axis
-   codes by about 8° at tt, which gives the ±4° deviations of the 3.96° phase error (CI of df0d7bb). A 1.5 times stronger
-   last driver stage did not reduce the lag in a schematic check, while the wider pulses below reduced it
-   from about 14° to 8° (design notes).
+   The switch gates take 42 ps from 10 to 90% at tt (slice transient with the LO path, extracted array), a
+   quarter of a quarter period. The edge acts as a rectangular filter of 52.5 ps on the open-circuit output,
+   which lowers the fundamental by sinc(π·f·t_tr), 0.24 dB (Section VI of the same paper, equation 20). The
+   timing of a switching slice also depends on how many others switch with it: on an axis at full code all 32
+   switch and the top plate follows them, on a diagonal ten slices hold the top plate and the switching ones
+   move more charge during the gate ramp. With ideal gate pulses into the switches and capacitors alone this
+   puts the diagonal code 41 to 42° from the axis code instead of 45° (design notes), and the one-quarter arc,
+   which ends before the quarter gate has settled, adds to it, so the diagonal codes lag the axis codes by
+   about 4° at tt.
 
 LO generation
    A 102 ps pulse does not survive a chain of inverters at the slow corners, where an edge takes half of it.
-   The trees therefore carry 50% clocks, and a pulse gate beside each group of four slices forms the quarters
-   from rising edges only, so the clock duty cycle drops out. The pulse still passes the slice's mixer,
-   combiner and four-stage driver, which narrow it on the drawn array. With 9 to 20 ps of overlap at the mixer
-   inputs (CI of 6e350ea) the bottom-plate on-arc at full code was 82.9 ps at tt, and the axis codes fell
-   1.27 dB below the diagonal ones with 6.97° of phase error. The pulse gate now makes the pulse wider. The
-   overlap at the mixer inputs is 19 to 30 ps at tt, and the on-arc is 110.5 ps, 8 ps above a quarter period
-   (CI of df0d7bb). The axis codes then lie 0.91 dB above the diagonal ones instead of 0.24 dB, mostly because
-   an on-arc this long raises an axis code by about 0.45 dB over exact quarters. At ss_hot and ss_cold the
-   chain loses the pulse altogether. Every slice shares the error of the divider, the four converters and the
-   tree roots, so the converters' buffers are twice their first width and their output inverters have 0.18 µm
-   channels, which took the LO quadrature error at ss_hot from 6.05° (CI of 1b03aaf) to 4.97° (CI of 33af6f7)
-   for 1 mW more in the converters at tt (``lo_gen.sp``, schematic).
+   So no quarter exists before the last gate of a slice: the trees and the select paths carry 50% clocks, and
+   a NAND2 of an I select and a Q select forms the quarter and drives the switch. A quarter opens on the rise
+   of one select and closes on the fall of the other, so the select duty sets its width, and a duty difference
+   between the I and the Q selects would turn into phase error. The four converters give 54.7% at tt and
+   46.9% at ss_cold (``lo_gen.sp``, schematic), and a weak inverter from each trunk's complement pulls the
+   complementary trunks' crossings together, which brings the group lines to 49 to 54% over the corners. The
+   select paths then add their own distortion, so the selects reach the quarter gates at 50.7 to 58.5% duty at
+   tt over 20 mismatch samples, 45 to 100% at ss_hot and 14 to 73% at ss_cold (``lo_mismatch``, run). The one-quarter
+   arc is therefore 116 ps at tt and 82 ps at ss_cold, and the slow corners lose output power and phase.
+   Every slice's own select path adds its mismatch, averaged over the slices that a code selects, to that of
+   the shared divider, converters and trees. The LO quadrature error is 3.16° at tt and 2.60° at ff_cold.
 
 Harmonics
 ---------
 
 With sign and magnitude codes an axis code drives one quarter alone, a pulse of about 25% duty that is rich in
-even harmonics. At the load of ``tx_phases`` at tt (``make harmonics`` on the record of the CI of df0d7bb, extracted array)
-the second harmonic is -10.3 dBc on the axes and -21.5 to -22.2 dBc on the diagonals, and the third is -23.3
-to -23.4 dBc on the axes and -21.6 to -22.0 dBc on the diagonals. The series inductor is the only filter. A differential version of the array would cancel
-the even harmonics.
+even harmonics. At the load of ``tx_phases`` at tt (``make harmonics`` on the record of the run of 5676a92,
+extracted array) the second harmonic is -10.5 to -10.9 dBc on the axes and -22.7 to -22.9 dBc on the diagonals,
+and the third is -24.7 to -26.8 dBc on the axes and -21.5 to -21.6 dBc on the diagonals. The series inductor is
+the only filter. A differential version of the array would cancel the even harmonics.
 
 Output with EN high and no clock
 --------------------------------
 
 With EN high and the clock pins idle, the divider free-runs. In ``make no_clock`` at tt (schematic array,
-full code on the I axis, commit 539e3dc) the LO clock runs at 3.56 GHz and the load power, taken as the RMS
-voltage from 6 to 12 ns, is -47.6 dBm. At that rate a quarter pulse is about 70 ps wide and the slice chain
-passes little of it. Hold EN low whenever the clock is absent. No noise figure is given, because no
+full code on the I axis, commit 5676a92) the LO clock runs at 3.56 GHz and the load power, taken as the RMS
+voltage from 6 to 12 ns, is -82.6 dBm. Hold EN low whenever the clock is absent. No noise figure is given, because no
 ``.noise`` run of the LO path was made.
 
 Model
@@ -341,7 +370,7 @@ voltage v_cs, the node OUT with shunt capacitance C_sh and voltage v_out, and th
 r_L and current i_L into R_load. The switch resistance is the parallel combination of the switches on to VDDA
 (r_pmos for all 32) and to ground (r_nmos). Each quarter's closing edge moves by the measured on-arc less a
 quarter period. A late edge holds max(n_p, n_p+1) for that time and an early edge min(n_p, n_p+1), because a
-slice on in both quarters stays on through the handover. The state equation is discretised once at start
+slice on in both quarters stays on across the quarter boundary. The state equation is discretised once at start
 with a third-order Padé rule, which is stable at the 6.4 ps step with switch time constants far below it.
 
 The parameters come from runs at the corner of the bench, never from a table:
@@ -351,22 +380,23 @@ The parameters come from runs at the corner of the bench, never from a table:
 
    * - Parameter
      - From
-     - tt (extracted array, ``model_agreement`` run)
+     - tt (extracted array, ``model_agreement`` run on commit 9e6a94d)
    * - r_pmos, r_nmos
      - AC run of the array at 2.44 GHz, every switch to VDDA or to ground
-     - 6.36 Ω, 4.08 Ω
+     - 11.2 Ω, 4.11 Ω
    * - C_s
      - AC run from VDDA into OUT
-     - 970 fF
+     - 968 fF
    * - C_sh
      - AC run at OUT, less the series branch, plus the 50 fF pad
-     - 73.1 fF
+     - 72.8 fF
    * - t_edge
-     - Transient of one slice at each combiner position: switch-gate 10 to 90% time over 0.8
-     - 64.3 ps
+     - Transient of the LO path, the trees and the array with the four slices of group 0 on in quarter 1:
+       switch-gate 10 to 90% time over 0.8
+     - 52.5 ps
    * - t_onarc
      - The same transient: bottom-plate on-arc
-     - 116.7 ps
+     - 121.2 ps
    * - L, r_L, R_load
      - The bench load
      - 4.6 nH, 4.70 Ω, 50 Ω
@@ -390,18 +420,21 @@ between 0.5 and 3.0 ns after the clock edge and outputs that must be valid 3.0 n
 Known limitations
 -----------------
 
-- At ss_hot and ss_cold the slice chain loses the one-quarter pulse at 1.08 V with slow transistors, so the
-  axis codes give no output. Every transmitter row is missed there, and the model has no parameters there.
-  A slice that forms the quarter right before its driver from two 50% clocks kept the pulse at ss_hot on the
-  schematic, but lost it on its extracted array (design notes), so it is not in this circuit.
-- The LO quadrature error, mean plus three sigma of 20 samples, is 5.16° at ss_cold against 5°. It is 4.97° at
-  ss_hot, with little margin.
-- The sum of the worst phase error and the worst LO quadrature error over the corners, the goal of the phase
-  budget, is not met: 3.96° and 3.78° at tt alone.
-- The whole CI takes 59 to 65 minutes on 8 cores (CI of 7eb00f3 and of df0d7bb), against an aim of 30 minutes. The whole-circuit
-  benches take 9 to 11 minutes a corner there, well inside their 40-minute time-outs.
-- At tt the overlap of adjacent quarter pulses at the mixer inputs (19 to 30 ps) is wider than the plan's
-  5 to 20 ps, because it makes up for the narrowing in the drawn slice chain.
+- AM-PM to 12 dB back-off misses at tt (9.85° against 8°), ss_hot and ss_cold. A switch large enough for 8°
+  together with select drivers that hold the phase error at 1.08 V under 5° needs more than the 40 mW of supply
+  at tt (five recorded attempts in the design notes).
+- At 1.08 V with slow transistors (ss_hot and ss_cold) the selects reach the quarter gates far from 50% duty,
+  so the output power, the phase error, the LO quadrature error and the model's agreement miss there, though
+  every full code gives its phase. In 2 of 20 mismatch samples at ss_hot one select of one slice never
+  toggles.
+- The specification's phase-error row, with the LO-path quadrature error added, misses at tt (2.62° and
+  3.16° add to 5.78°) and is met at ff_cold only.
+- The model misses its agreement with the transistors at ss_cold (0.91 dB), so the EVM figure at ss_cold comes
+  from a model that does not hold there. Its parameters are the same for every quarter, so it cannot show the
+  quarter-to-quarter spread of the axis codes that the select duty gives at ss_cold.
+- The fresh-clone CI of commit 36bed1c took 4166 s on 8 cores, against an aim of 30 minutes. ``lo_mismatch`` runs 32
+  whole slices, about 130 CPU seconds a sample.
+- The select duty at the quarter-gate inputs, 50.7 to 58.5% at tt, is wider than the plan's 48.5 to 51.5%.
 
 The open rows and their reasons are listed in ``signoff/pending``, and the attempts behind them in the design
 notes.

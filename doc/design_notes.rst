@@ -720,11 +720,15 @@ One-quarter arcs on the first drawing
 
 Slow corners on the extracted array
    With the first drawing, ss_hot gave 8 phases, -0.19 dBm, 41.4% and 10.1 deg and ss_cold 7 phases,
-   -3.48 dBm, 31.9% and 11.1 deg (``signoff sim ... tx_phases``). The selects stretch to 60 to 63% at
-   ss_hot, where the PMOS of every stage is weakest, so the two-quarter arcs reach 261 ps and the
-   diagonal codes lose output. At ss_cold the converters and the selects fall below 50%, so the one-quarter
-   arcs narrow to 80 ps and lose output on the axes. The selects of one kind spread from 33 to 52% duty over
-   the slices of a mismatch sample there (``lo_mismatch``), which puts the LO-path error at 6.0 to 9.3 deg.
+   -3.48 dBm, 31.9% and 11.1 deg (``signoff sim ... tx_phases``). With the mixers redrawn, ss_cold gives
+   8 phases and 35.8%, but -2.62 dBm and 12.1 deg, and ss_hot -0.11 dBm and 11.5 deg (``signoff run`` of
+   commit 5676a92). The selects stretch to 60% and more at ss_hot, where the PMOS of every stage is weakest, so
+   the two-quarter arcs reach 260 ps and the diagonal codes lose output. At ss_cold the converters and the
+   selects fall below 50%, so the one-quarter arcs narrow to 82 ps and the axis codes lose output. Over the 20
+   mismatch samples the selects of single slices span 45 to 100% duty at ss_hot and 14 to 73% at ss_cold
+   (``lo_mismatch``), so the LO-path error is 17.8 and 16.9 deg there, and in 2 samples at ss_hot one select
+   of one slice never toggles. Wider select gates and first driver inverters would sharpen the slowest edges
+   of the select paths. That was not tried, because the supply at tt has about 1 mW left.
 
 Code combinations that sign and magnitude cannot give
    The plan drives both selects low for such a combination. The decode drives one of them low instead,
@@ -764,6 +768,17 @@ Model 0.6 dB below the transistors at back-off
    and the edge-count check takes four whole edges a slice instead of six, because the first run of four
    slices found 21 edges against 24. With the 1.9 µm pull-down the row reads 0.22 dB at tt.
 
+On-arc from ideal clocks
+   With the quarter gate, a quarter closes on a falling select edge, so the converter duty sets the width of
+   every one-quarter arc. The slice transient of the model parameters drove the trees from ideal 50% clocks
+   and gave on-arcs of 111.6 ps at tt and 103.6 ps at ff_cold, against 116.2 and 115.9 ps in the whole
+   circuit, and ``model_agreement`` read 0.60 and 0.92 dB, the model low at every code (``signoff run`` of
+   commit 5676a92, extracted array). The transient now runs the bias, clock input, divider and converters
+   into the trees and measures the last four of fourteen periods, and the row reads 0.11 dB at tt, 0.37 dB at
+   ss_hot, 0.91 dB at ss_cold and 0.07 dB at ff_cold (``signoff sim``, commit 9e6a94d). At ss_cold the few
+   slices that switch at back-off lose more of their narrow arcs than the four slices of the transient, so
+   the row stays open there.
+
 Flow log reader
    The first ``decoder_flow`` run stopped with no figure, because of a fault in the reader of the flow's logs.
    After the fix the next two runs gave the same slack and violation figures, and ``tests/decoder.test``
@@ -771,9 +786,10 @@ Flow log reader
 
 Model fault against a row open at the slow corners
    In the CI run of b23d83a the planted code-word offset moved ``pout_error_db`` from 0.22 to 5.80 dB at tt,
-   but the fault check failed, because ``model_agreement`` gives no figure at ss_hot and ss_cold even without
-   the fault (the model has no on-arc there), and a row that already fails can catch nothing. The fault stays
-   in ``signoff/pending`` until the slow corners switch.
+   but the fault check failed, because ``model_agreement`` gave no figure at ss_hot and ss_cold even without
+   the fault (the model had no on-arc there), and a row that already fails can catch nothing. With the quarter
+   gate the model has parameters at every corner, but the row still misses at ss_cold, so the fault stays in
+   ``signoff/pending``.
 
 Negative integers in Icarus real functions
    While the model part of ``decoder_bench`` was written, Icarus 13 passed a negative ``int`` returned by a
@@ -908,7 +924,10 @@ KLU in the LO mismatch bench
 Recorded runs
 -------------
 
-These runs are not part of CI. Each was made on the schematic with the development runner.
+These runs are not part of CI. Each was made on the schematic with the development runner, on the pulse-gate
+design. The decks named here that belonged to that design (``tree_check.sp``, the slice check of the combiner
+slice, ``slice_array_check.sp``, ``slice_edges.sp`` and the unrotated review) were removed with it, and are
+in the history before commit 5676a92.
 
 .. list-table::
    :header-rows: 1

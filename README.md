@@ -30,45 +30,62 @@ and every whole-circuit bench simulates its extracted netlist.
 
 ## Results
 
-Every figure below names its source. "CI" is the fresh-clone `.ci/run` of commit df0d7bb, the whole circuit
-with the extracted array, run with the transient settings of the design notes' "Run time" section. "Array
-alone" is `signoff sim signoff/slice_array.toml array_alone` of commit 5c05143 at each corner, the drawn array
-with the bench settings that CI now uses. The LO figures come from schematic LO blocks, as do all blocks but the
-array. Limits are the specification's. `doc/datasheet.rst` gives the same table with the curves.
+Every figure below names its source. "Run" is `signoff run` of both configurations on commit 5676a92: the whole
+circuit with the extracted array, the LO blocks as schematics, and the decoder as RTL and routed netlist. The
+model rows come from `model_agreement` and `evm` run on commit 9e6a94d, which takes the model's parameters from a
+transient with the LO path; the circuit is the same in both commits. "1.08 V" is
+`signoff sim signoff/gayal_quad.toml tx_phases --corner tt --at vdd=1.08 --at vdda=1.08 --at temp=85,-40`
+of the same circuit, typical transistors at the low end of the supply at both temperature ends, which no
+locked corner holds. Limits are the specification's. `doc/datasheet.rst` gives the same table.
 
 | Figure (bench, source) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Good phases of eight (tx_phases; CI) | at least 8 | 8 | 0 | 0 | 8 |
-| Output power, least of eight phases (tx_phases; CI) | at least 0 dBm | 2.07 dBm | no output on the axes | no output on the axes | 3.18 dBm |
-| Array efficiency, least of eight phases (tx_phases; CI) | at least 30% | 41.4% | 0 | 0 | 41.5% |
-| Output-phase error (tx_phases; CI) | at most 5° | 3.96° | 180° printed, axes dead | 180° printed, axes dead | 1.17° |
-| Total supply power at full code (tx_phases; CI) | at most 40 mW, tt | 38.0 mW | | | 49.9 mW, not judged |
-| Bottom-plate on-arc, mean of four positions and spread (tx_phases; CI) | | 110.5 ps, 3.6 ps | no whole arc | no whole arc | 116.9 ps, 1.4 ps |
-| Axis against diagonal power (tx_phases; CI) | +0.24 dB ideal | +0.91 dB | | | +1.20 dB |
-| AM-PM to 12 dB back-off (tx_backoff; CI) | at most 8° | 6.90° | 180° printed, axes dead | 180° printed, axes dead | 3.80° |
-| Array efficiency at 6 dB back-off, stretch (tx_backoff; CI) | at least 20% | 21.3% | 0 | 0 | 22.4% |
-| LO quadrature error, mean + 3σ of 20 samples (lo_mismatch; CI) | at most 5° | 3.78° | 4.97° | 5.16° | 2.51° |
-| Overlap of adjacent pulses at the mixer inputs, 20 samples (lo_mismatch; CI) | 5 to 20 ps (plan) | 19.2 to 30.3 ps | 22.8 to 39.8 ps | 23.9 to 40.5 ps | 13.7 to 20.9 ps |
-| LO lock after supply, enable or clock (lo_startup; CI) | at most 100 ns | 14.1 ns | 18.8 ns | 20.9 ns | 10.1 ns |
-| Array efficiency of the drawn array alone, least of axis and diagonal (array_alone; array alone) | at least 30% | 42.1% | 0 | 0 | 42.1% |
-| EVM of the 802.15.4 stream (evm; model, CI) | at most -25 dB | -200 dB (floor) | no parameters | no parameters | -200 dB (floor) |
-| Model against transistors, five codes at 0° (model_agreement; model and extracted, CI) | at most 0.5 dB | 0.26 dB | no parameters | no parameters | 0.18 dB |
-| Decoder bench failures, unknown outputs after reset (decoder_bench; RTL, CI) | 0 and 0 | 0 and 0 | | | |
-| Decoder setup and hold slack, slow and fast corners, 5% derate (decoder_flow; routed, CI) | at least 0 ns | 10.92 ns, 0.179 ns | | | |
-| Decoder detailed-route violations (decoder_flow; CI) | 0 | 0 | | | |
+| Good phases of eight (tx_phases; run) | at least 8 | 8 | 8 | 8 | 8 |
+| Output power, least of eight phases (tx_phases; run) | at least 0 dBm | 1.99 dBm | -0.11 dBm, missed | -2.62 dBm, missed | 3.12 dBm |
+| Array efficiency, least of eight phases (tx_phases; run) | at least 30% | 45.7% | 41.8% | 35.8% | 46.2% |
+| Output-phase error without mismatch (tx_phases; run) | at most 5° | 2.62° | 11.5°, missed | 12.1°, missed | 1.45° |
+| Output-phase error with the LO-path quadrature error added (tx_phases and lo_mismatch; run) | at most 5° | 5.78°, missed | 29.3°, missed | 28.9°, missed | 4.05° |
+| Total supply power at full code (tx_phases; run) | at most 40 mW, tt | 38.9 mW | | | 50.3 mW, not judged |
+| One-quarter on-arc, mean over the axis codes and spread (tx_phases; run) | | 116.2 ps, 2.8 ps | 141.4 ps, 12.5 ps | 82.3 ps, 27.2 ps | 115.9 ps, 1.2 ps |
+| Two-quarter on-arc, mean over the diagonal codes and spread (tx_phases; run) | | 224.4 ps, 0.4 ps | 260.1 ps, 2.2 ps | 198.8 ps, 6.4 ps | 221.4 ps, 0.5 ps |
+| Axis against diagonal power (tx_phases; run) | +0.24 dB ideal | +1.02 dB | +1.75 dB | -2.61 dB | +1.07 dB |
+| AM-PM to 12 dB back-off (tx_backoff; run) | at most 8° | 9.85°, missed | 19.3°, missed | 14.6°, missed | 5.51° |
+| Array efficiency at 6 dB back-off, stretch (tx_backoff; run) | at least 20% | 23.9% | 19.9%, missed | 13.7%, missed | 25.2% |
+| LO quadrature error, mean + 3σ of 20 samples (lo_mismatch; run) | at most 5° | 3.16° | 17.8° (18 samples), missed | 16.9°, missed | 2.60° |
+| Select duty at the quarter-gate inputs, 20 samples (lo_mismatch; run) | 48.5 to 51.5% in the plan | 50.7 to 58.5% | 45.3 to 99.6% | 14.3 to 73.0% | 51.8 to 56.8% |
+| LO lock after supply, enable or clock (lo_startup; run) | at most 100 ns | 14.7 ns | 19.4 ns | 22.3 ns | 10.2 ns |
+| Array efficiency of the drawn array alone, least of axis and diagonal (array_alone; run) | at least 30% | 46.6% | 46.7% | 48.5% | 46.5% |
+| EVM of the 802.15.4 stream (evm; model, run of 9e6a94d) | at most -25 dB | -200 dB (floor) | -200 dB (floor) | -200 dB (floor) | -200 dB (floor) |
+| Model against transistors, five codes at 0° (model_agreement; model and extracted, run of 9e6a94d) | at most 0.5 dB | 0.11 dB | 0.37 dB | 0.91 dB, missed | 0.07 dB |
+| Decoder bench failures, unknown outputs after reset (decoder_bench; RTL, run) | 0 and 0 | 0 and 0 | | | |
+| Decoder setup and hold slack, slow and fast corners, 5% derate (decoder_flow; routed, run) | at least 0 ns | 10.92 ns, 0.179 ns | | | |
+| Decoder detailed-route violations (decoder_flow; run) | 0 | 0 | | | |
 
-The whole circuit meets its transmitter rows at tt and ff_cold with the drawn array. The slice chain narrows
-the quarter pulse on the drawn array, so the pulse gates make it wider than the plan's overlap window. At
-ss_hot and ss_cold the slice chain loses the one-quarter pulse, so the axis codes give no output, every
-transmitter figure is missed there, and the model has no on-arc to take. The converters' buffers were doubled
-and their output inverters lengthened for LO mismatch, which brought the LO quadrature error from 6.05° to
-4.97° at ss_hot and from 5.96° to 5.16° at ss_cold (CI of 1b03aaf against this CI), so ss_cold still misses its limit, and the phase budget's
-goal is missed. The LO path itself runs at every corner, and the crossed corners (`make crossed`) show the same
-picture. A slice that forms its quarters from two 50% clocks right before its driver kept the pulse at ss_hot
-on the schematic, but its drawn and extracted array lost it again and gave 15.2° of phase error at tt. It is
-kept on the branch `slice-formed-quarters` and described in the design notes. The rows that are not met are
-listed with their reasons in `signoff/pending`, and the failures and attempts behind them in
-`doc/design_notes.rst`.
+Typical transistors at 1.08 V, whole circuit with the extracted array ("1.08 V" above):
+
+| Figure (bench) | Limit | 85 °C | -40 °C |
+|---|---|---|---|
+| Good phases of eight (tx_phases) | at least 8 | 8 | 8 |
+| Output power, least of eight phases (tx_phases) | at least 0 dBm | 0.84 dBm | 0.74 dBm |
+| Array efficiency, least of eight phases (tx_phases) | at least 30% | 45.3% | 47.5% |
+| Output-phase error without mismatch (tx_phases) | at most 5° | 4.54° | 4.55° |
+| Array efficiency of the drawn array alone (array_alone; run) | at least 30% | 46.3% | 48.0% |
+
+The quarter is formed at each slice's last gate, so it reaches the switch at every corner on the extracted
+array, and every full code gives its phase at every corner. These rows are not met (`signoff/pending` lists
+them with their reasons, and `doc/design_notes.rst` the failures and attempts behind them):
+
+- AM-PM misses at tt (9.85° against 8°), ss_hot and ss_cold. At code 8 the few switching slices move their
+  charge against the many held ones during the switch-gate ramp, and a switch large enough for 8° with
+  select drivers strong enough for the phase error at 1.08 V needs more than the 40 mW of supply at tt.
+- At 1.08 V with slow transistors (ss_hot and ss_cold) the selects leave 50% duty far behind, so output power,
+  phase error, the LO quadrature error and the model's agreement miss there. In 2 of 20 mismatch samples at
+  ss_hot one select of one slice never toggles.
+- The phase error with the LO-path quadrature error added, the specification's row, misses at tt (2.62° and
+  3.16° add to 5.78°) and is met at ff_cold only.
+- The model misses its agreement with the transistors at ss_cold (0.91 dB), so the EVM figure at ss_cold comes
+  from a model that does not hold there. The model's parameters are the same for every quarter, so it cannot
+  show the quarter-to-quarter spread of the axis codes that the select duty gives at ss_cold.
 
 ## Getting started
 
@@ -90,8 +107,8 @@ make test
 `make bench BENCH=lo_startup CORNER=ss_cold` runs any bench at one corner, and `make signoff` runs the whole
 sign-off of the transmitter. `.ci/run` builds everything, runs the tests and signs off both configurations:
 `signoff/gayal_quad.toml` (the whole circuit, the model and the decoder, with their benches, faults and goal) and `signoff/slice_array.toml`
-(the drawn array alone, with DRC, LVS, extraction and its own bench). On 8 cores `.ci/run` took 3914 s (CI of
-df0d7bb) and 3543 s (CI of 7eb00f3, which gave the same figures), against an aim of 30 minutes. Runs that are not part of CI are make
+(the drawn array alone, with DRC, LVS, extraction and its own bench). On 8 cores the fresh-clone `.ci/run` of commit 36bed1c took 4166 s, against an aim of 30
+minutes. Runs that are not part of CI are make
 targets whose results are recorded in `doc/design_notes.rst`:
 
 | Target | Run |
