@@ -422,7 +422,8 @@ Known limitations
 
 - AM-PM to 12 dB back-off misses at tt (9.85° against 8°), ss_hot and ss_cold. A switch large enough for 8°
   together with select drivers that hold the phase error at 1.08 V under 5° needs more than the 40 mW of supply
-  at tt (five recorded attempts in the design notes).
+  at tt, whether the quarter gate drives the switch or a tapered driver follows it (design notes, AM-PM at tt
+  and Tapered switch driver after the quarter gate).
 - At 1.08 V with slow transistors (ss_hot and ss_cold) the selects reach the quarter gates far from 50% duty,
   so the output power, the phase error, the LO quadrature error and the model's agreement miss there, though
   every full code gives its phase. In 2 of 20 mismatch samples at ss_hot one select of one slice never

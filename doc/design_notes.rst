@@ -711,6 +711,88 @@ AM-PM at tt (five recorded attempts, not met)
    at 38.3 mW. Sizing alone cannot meet both limits, so the row stays open at tt with its best figure and the
    next step is a changed, reviewed design of the switch drive.
 
+Tapered switch driver after the quarter gate (eight recorded attempts, not adopted)
+   The changed switch drive puts a two-inverter tapered driver between a small quarter gate and a larger
+   switch, so that the quarter gate and the select drivers of both paths no longer carry the switch load
+   themselves. The quarter then crosses the NAND2, two inverters and the switch. The decode, mixers, trees,
+   converters and array capacitors stayed as they are. Each attempt was run with ``signoff sim
+   signoff/gayal_quad.toml`` and ``--schematic`` on a copy of the project with only the slice changed:
+   ``tx_backoff`` at tt, ``tx_phases`` at tt, and ``tx_phases`` at tt, 1.08 V, 85 and -40 degC. Sizes are
+   NMOS/PMOS in um, the quarter gate's NMOS being each device of its split stacks.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Quarter gate, driver inverters, switch, select driver stages
+        - AM-PM (deg)
+        - Supply (mW)
+        - Phase error at tt, and at 1.08 V, 85 and -40 degC (deg)
+        - One- and two-quarter arcs at tt (ps)
+      * - 1/2, 1.5/3.5 and 5/10, 5/12, 0.6/1.2 and 1.2/2.8
+        - 7.53
+        - 36.7
+        - 2.88, 7.46, 10.34
+        - 124, 238
+      * - 1.5/2.5, 2.5/6 and 5/10, 5/12, as above
+        - 6.95
+        - 39.3
+        - 2.22, 4.87, 6.73
+        - 139, 250
+      * - 2/2.5, 2/5 and 4/9, 5/10, as above
+        - 7.73
+        - 38.7
+        - 2.01, 3.85, 5.10
+        - 150, 259
+      * - as above, select driver stages 0.8/1.6 and 1.5/3.5
+        - 7.73
+        - 39.8
+        - 1.92, 3.32, 4.28
+        - 149, 258
+      * - as above, select driver stages 0.6/1.2 and 1.5/3.5
+        - 7.72
+        - 39.4
+        - 1.94, 3.57, 4.71
+        - 149, 258
+      * - 2/3.5, 2.5/4.5 and 3.5/10, 5/10, 0.6/1.2 and 1.2/2.8
+        - 7.66
+        - 38.2
+        - 2.39, 4.56, 6.16
+        - 115, 225
+      * - as above, select driver stages 0.8/1.6 and 1.5/3.5
+        - 7.65
+        - 39.3
+        - 2.25, 3.86, 5.22
+        - 114, 223
+      * - 2/3.5, 3/6 and 3.5/10, 5/10, 0.6/1.2 and 1.5/3.5
+        - 7.53
+        - 39.7
+        - 2.23, 4.08, 5.61
+        - 119, 229
+
+   Every attempt meets 8 deg at tt on the schematic, and the larger switch no longer loads the select
+   paths. The phase error at tt, 1.08 V, -40 degC is what fails. There the axis codes lead and the diagonal
+   codes lag by 3 to 4 deg each, and the four axis codes spread by another 3.5 deg among themselves. In a
+   slice transient with ideal 50% clocks at that corner (a copy of ``benches/dev/slice_check.sp`` with the
+   inner nodes recorded, not committed), the one-quarter arc of the second-to-last attempt closed 5.4 ps
+   earlier through the quarter gate and the driver than a two-quarter arc on the same LQB, and its Q select
+   fell 5.1 ps earlier from a level 60 mV lower, which the quarter gate's turn-on had left on it. With the first
+   sizes the driver's inner node reached only 0.89 V of 1.08 V within the one-quarter arc. Wider arcs, from a
+   slower closing edge of each stage, and stronger select drivers leave more time to settle and lower the
+   error, but they cost VDDA power on the axis codes and select power. The best phase error at 1.08 V,
+   3.32 and 4.28 deg, came with 39.8 mW on the schematic, and the extracted array adds about 1.6 mW and
+   about 0.9 deg at 1.08 V (kept circuit: 3.60 and 3.73 deg on the schematic, 4.54 and 4.55 deg extracted).
+   The design review of the change (finding 35), with decks of 1 to 8 slices, 2.5 fF of wiring on every
+   inner node and the LO modelled as two inverters (not committed), found the new chain closer to losing the
+   one-quarter pulse. At tt, 1.08 V, -40 degC a select overlap of 91.9 ps left the plate of the sixth attempt
+   at 0.47 V, where the kept slice still gave a 59.8 ps arc from 75.4 ps of overlap, because the edges that
+   open the quarter (the quarter gate's NMOS stacks and the first inverter's PMOS) are the slower ones. In the
+   whole circuit every attempt kept all eight phases at that corner. Its overlap margin there was not
+   measured.
+   No attempt holds both the supply limit and the phase error at 1.08 V once drawn, so the kept slice stays,
+   AM-PM stays open at tt with its best figure of 9.85 deg, and this approach is not tuned further. A next
+   design would have to lower the closing-edge memory of the one-quarter arc without adding stages or select
+   power.
+
 One-quarter arcs on the first drawing
    The first drawn array gave one-quarter arcs of 112.5 to 119.7 ps over the four axis codes at tt while the
    two-quarter arcs agreed within 0.7 ps (``tx_phases``, extracted). The LI and LQB mixer outputs carried

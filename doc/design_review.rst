@@ -304,3 +304,9 @@ the cells of the time and the measured figures, worked cases through it.
      - serious
      - The quarter gate of this round.
      - Row ``array_efficiency_tt_low_supply`` of ``signoff/slice_array.toml``.
+   * - 35
+     - Tapered switch driver after a smaller quarter gate. At tt, 1.08 V its one-quarter pulse needs more
+       select overlap, and the drawn supply exceeds 40 mW.
+     - serious
+     - Not adopted, so AM-PM stays open at tt.
+     - Design notes, tapered switch driver.

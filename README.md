@@ -77,7 +77,8 @@ them with their reasons, and `doc/design_notes.rst` the failures and attempts be
 
 - AM-PM misses at tt (9.85° against 8°), ss_hot and ss_cold. At code 8 the few switching slices move their
   charge against the many held ones during the switch-gate ramp, and a switch large enough for 8° with
-  select drivers strong enough for the phase error at 1.08 V needs more than the 40 mW of supply at tt.
+  select drivers strong enough for the phase error at 1.08 V needs more than the 40 mW of supply at tt,
+  whether the quarter gate drives the switch or a tapered driver follows it.
 - At 1.08 V with slow transistors (ss_hot and ss_cold) the selects leave 50% duty far behind, so output power,
   phase error, the LO quadrature error and the model's agreement miss there. In 2 of 20 mismatch samples at
   ss_hot one select of one slice never toggles.
