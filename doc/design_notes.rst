@@ -1003,6 +1003,15 @@ KLU in the LO mismatch bench
    ``lo_mismatch`` back on ngspice's own solver, took 3543 s (spec 2049 s, faults 1188 s, slice_array spec
    205 s), and every figure of the earlier CI came back to the printed digit, 5.16 deg at ss_cold among them.
 
+CI time of the quarter-gate circuit
+   The quarter-gate slice doubled the transistor count of ``lo_mismatch``, which now runs 32 whole slices. The
+   fresh-clone CI of commit 85084b7 took 4590 s on 8 cores, against an aim of 30 minutes: 3106 s for the
+   gayal_quad spec group, 1290 s for its faults and 147 s for the slice_array spec group. Its figures equal
+   those of the sign-off run of commit 5676a92 to the printed digit. At tt, from the file times of the run
+   folders, ``tx_phases`` took 367 s, ``tx_backoff`` 419 s, ``lo_startup`` 509 s, one ``lo_mismatch`` sample
+   158 s, ``model_agreement`` 497 s, ``evm`` 254 s, ``decoder_bench`` 5 s and ``decoder_flow`` 122 s. The
+   CI of commit 36bed1c took 4166 s.
+
 Recorded runs
 -------------
 
