@@ -196,7 +196,8 @@ the same circuit, typical transistors at the low end of the supply, which no loc
      - 19.9%, missed
      - 13.7%, missed
      - 25.2%
-   * - LO quadrature error, mean + 3σ of 20 samples (lo_mismatch; schematic LO and slices, run)
+   * - LO quadrature error, mean + 3σ of 20 samples (lo_mismatch; schematic LO and slices, run, from the
+       per-sample figures)
      - at most 5°
      - 3.16°
      - 17.8° (18 samples), missed
@@ -430,6 +431,9 @@ Known limitations
   toggles.
 - The specification's phase-error row, with the LO-path quadrature error added, misses at tt (2.62° and
   3.16° add to 5.78°) and is met at ff_cold only.
+- In 2 of the 20 mismatch samples at ss_hot a select never toggles and the post of ``lo_mismatch`` stops, so
+  signoff gives the LO quadrature row no figure. The figures of that row are the mean plus three sigma of the
+  per-sample figures that the bench printed.
 - The model misses its agreement with the transistors at ss_cold (0.91 dB), so the EVM figure at ss_cold comes
   from a model that does not hold there. Its parameters are the same for every quarter, so it cannot show the
   quarter-to-quarter spread of the axis codes that the select duty gives at ss_cold.

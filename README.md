@@ -51,7 +51,7 @@ locked corner holds. Limits are the specification's. `doc/datasheet.rst` gives t
 | Axis against diagonal power (tx_phases; run) | +0.24 dB ideal | +1.02 dB | +1.75 dB | -2.61 dB | +1.07 dB |
 | AM-PM to 12 dB back-off (tx_backoff; run) | at most 8° | 9.85°, missed | 19.3°, missed | 14.6°, missed | 5.51° |
 | Array efficiency at 6 dB back-off, stretch (tx_backoff; run) | at least 20% | 23.9% | 19.9%, missed | 13.7%, missed | 25.2% |
-| LO quadrature error, mean + 3σ of 20 samples (lo_mismatch; run) | at most 5° | 3.16° | 17.8° (18 samples), missed | 16.9°, missed | 2.60° |
+| LO quadrature error, mean + 3σ of 20 samples (lo_mismatch; run, from the per-sample figures) | at most 5° | 3.16° | 17.8° (18 samples), missed | 16.9°, missed | 2.60° |
 | Select duty at the quarter-gate inputs, 20 samples (lo_mismatch; run) | 48.5 to 51.5% in the plan | 50.7 to 58.5% | 45.3 to 99.6% | 14.3 to 73.0% | 51.8 to 56.8% |
 | LO lock after supply, enable or clock (lo_startup; run) | at most 100 ns | 14.7 ns | 19.4 ns | 22.3 ns | 10.2 ns |
 | Array efficiency of the drawn array alone, least of axis and diagonal (array_alone; run) | at least 30% | 46.6% | 46.7% | 48.5% | 46.5% |
@@ -81,7 +81,8 @@ them with their reasons, and `doc/design_notes.rst` the failures and attempts be
   whether the quarter gate drives the switch or a tapered driver follows it.
 - At 1.08 V with slow transistors (ss_hot and ss_cold) the selects leave 50% duty far behind, so output power,
   phase error, the LO quadrature error and the model's agreement miss there. In 2 of 20 mismatch samples at
-  ss_hot one select of one slice never toggles.
+  ss_hot one select of one slice never toggles, so signoff gives the LO quadrature row no figure, and its
+  figures above are the mean plus three sigma of the per-sample figures that the bench printed.
 - The phase error with the LO-path quadrature error added, the specification's row, misses at tt (2.62° and
   3.16° add to 5.78°) and is met at ff_cold only.
 - The model misses its agreement with the transistors at ss_cold (0.91 dB), so the EVM figure at ss_cold comes
