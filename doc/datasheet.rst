@@ -348,7 +348,7 @@ Harmonics
 ---------
 
 With sign and magnitude codes an axis code drives one quarter alone, a pulse of about 25% duty that is rich in
-even harmonics. At the load of ``tx_phases`` at tt (``make harmonics`` on the record of the run of 5676a92,
+even harmonics. At the load of ``tx_phases`` at tt (``make harmonics`` on the record of the CI of 85084b7,
 extracted array) the second harmonic is -10.5 to -10.9 dBc on the axes and -22.7 to -22.9 dBc on the diagonals,
 and the third is -24.7 to -26.8 dBc on the axes and -21.5 to -21.6 dBc on the diagonals. The series inductor is
 the only filter. A differential version of the array would cancel the even harmonics.
