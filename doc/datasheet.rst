@@ -427,8 +427,10 @@ Known limitations
   and Tapered switch driver after the quarter gate).
 - At 1.08 V with slow transistors (ss_hot and ss_cold) the selects reach the quarter gates far from 50% duty,
   so the output power, the phase error, the LO quadrature error and the model's agreement miss there, though
-  every full code gives its phase. In 2 of 20 mismatch samples at ss_hot one select of one slice never
-  toggles.
+  every full code gives its phase. The select path turns each point of duty error at its tree leaf into
+  several at the quarter gate, and wider select gates, mixers and first driver inverters did not meet both
+  slow corners within the supply at tt (design notes, Duty gain of the select path at the slow corners). In 2
+  of 20 mismatch samples at ss_hot one select of one slice never toggles.
 - The specification's phase-error row, with the LO-path quadrature error added, misses at tt (2.62° and
   3.16° add to 5.78°) and is met at ff_cold only.
 - In 2 of the 20 mismatch samples at ss_hot a select never toggles and the post of ``lo_mismatch`` stops, so

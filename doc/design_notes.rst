@@ -809,8 +809,69 @@ Slow corners on the extracted array
    selects fall below 50%, so the one-quarter arcs narrow to 82 ps and the axis codes lose output. Over the 20
    mismatch samples the selects of single slices span 45 to 100% duty at ss_hot and 14 to 73% at ss_cold
    (``lo_mismatch``), so the LO-path error is 17.8 and 16.9 deg there, and in 2 samples at ss_hot one select
-   of one slice never toggles. Wider select gates and first driver inverters would sharpen the slowest edges
-   of the select paths. That was not tried, because the supply at tt has about 1 mW left.
+   of one slice never toggles. The entry below tries wider select gates, mixers and first driver inverters.
+
+Duty gain of the select path at the slow corners (four recorded attempts, not adopted)
+   In the whole circuit at ss_cold the converters give 46.9% and the leaves 49.4 to 49.9%, yet the
+   one-quarter plate arcs are only 76 to 79 ps on the 0 deg code (``signoff sim ... tx_phases --corner
+   ss_cold`` on a copy that also records the converter outputs and leaves, extracted array). With ideal 50%
+   clocks at the tree roots the leaves run at 53.9% and the same select reaches 68.7% (``slice_check.sp``,
+   schematic). The select path turns a small duty error at its leaf into a large one. At ss_cold the leaf
+   and the select path take 42 to 84 ps for a 20 to 80% edge against 31 to 55 ps at tt, the select gate
+   output never falls below 0.10 V and the first driver output never rises above 0.93 V, so each of them
+   shortens a low pulse and widens a high one. From 47% to 53% at the tree roots the select moves from 58.5%
+   to 88.7%, and at 53% the plate of slice 0 stays high, as in the two mismatch samples at ss_hot in which a
+   select never toggles. The attempts below widen the slow stages of both select paths. Select duty is that of ``a`` in slice 0 of ``benches/dev/slice_check.sp``
+   (schematic, ideal clocks at the tree roots, the root duty set with ``duty=``), and the slice power is 32
+   times that of its one-quarter slice at tt. The mixers' wider clock inputs also load the tree leaves, which
+   that figure leaves out. Two sizings were run through ``tx_phases`` with ``signoff sim ... --schematic`` on
+   a copy with only the slice changed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Slice change (NMOS and PMOS widths in um)
+        - Select duty at 50% roots, tt, ss_hot, ss_cold (%)
+        - Select duty at ss_cold, 47% and 53% roots (%)
+        - Slice power at tt (mW)
+        - ``tx_phases`` at ss_hot and ss_cold (dBm, deg), and supply at tt (mW), schematic
+      * - kept slice: select gate 0.4 and 0.8, mixer clock devices 0.6 and 1.2
+        - 52.4, 64.4, 68.7
+        - 58.5, 88.7 (plate stays high)
+        - 21.3
+        - 0.25, 6.33 and -0.36, 8.29; 37.4 (entry on the switch and quarter-gate pull-up)
+      * - select gate 0.6 and 1.2
+        - 52.3, 60.9, 63.6
+        - 56.0, 76.5
+        - 22.1
+        - 0.54, 6.03 and -0.47, 7.36; 38.2
+      * - select gate 0.8 and 1.6
+        - 52.1, 61.2, 64.1
+        - 55.3, 83.0 (no whole plate arc)
+        - 22.8
+        - not run
+      * - select gate 0.8 and 1.6, mixers twice as wide
+        - 52.5, 58.9, 60.1
+        - 54.3, 68.6
+        - 23.3
+        - 0.59, 7.82 and -1.16, 10.1; 40.7
+      * - as above, first driver inverter 2.4 and 4.8
+        - 52.0, 60.2, 62.6
+        - 54.6, 77.3
+        - 25.8
+        - not run
+
+   Only the wider mixers lower the duty gain at ss_cold, from over 5 to about 2.4 per point of root duty,
+   and they take the supply at tt to 40.7 mW on the schematic, over the specification's 40 mW before the
+   drawn array's 1.6 mW. A larger first driver loads the select gate and gives back what it gains. With a
+   smaller select duty the one-quarter arcs at ss_cold narrow further, so the axis codes lose output there
+   (-1.16 dBm against -0.36 dBm on the schematic), while the two-quarter arcs at ss_hot shorten and the
+   diagonal codes gain. No sizing meets the output power and the phase error at both slow corners, and the
+   best phase error, 6.03 and 7.36 deg, still misses 5 deg on the schematic, so none was adopted and sizing
+   of this select path is not tried further. The one-quarter pulse at the slow corners lives on the
+   stretched duty of the selects, so a next design needs a select path whose edges settle well within a
+   half period at ss_cold at the same power, for example fewer stages between the tree leaf and the
+   quarter gate.
 
 Code combinations that sign and magnitude cannot give
    The plan drives both selects low for such a combination. The decode drives one of them low instead,

@@ -80,7 +80,9 @@ them with their reasons, and `doc/design_notes.rst` the failures and attempts be
   select drivers strong enough for the phase error at 1.08 V needs more than the 40 mW of supply at tt,
   whether the quarter gate drives the switch or a tapered driver follows it.
 - At 1.08 V with slow transistors (ss_hot and ss_cold) the selects leave 50% duty far behind, so output power,
-  phase error, the LO quadrature error and the model's agreement miss there. In 2 of 20 mismatch samples at
+  phase error, the LO quadrature error and the model's agreement miss there. The select path turns each point
+  of duty error at its tree leaf into several at the quarter gate, and widening its slow stages did not meet
+  both slow corners within the supply at tt. In 2 of 20 mismatch samples at
   ss_hot one select of one slice never toggles, so signoff gives the LO quadrature row no figure, and its
   figures above are the mean plus three sigma of the per-sample figures that the bench printed.
 - The phase error with the LO-path quadrature error added, the specification's row, misses at tt (2.62° and
