@@ -824,8 +824,9 @@ Duty gain of the select path at the slow corners (four recorded attempts, not ad
    select never toggles. The attempts below widen the slow stages of both select paths. Select duty is that of ``a`` in slice 0 of ``benches/dev/slice_check.sp``
    (schematic, ideal clocks at the tree roots, the root duty set with ``duty=``), and the slice power is 32
    times that of its one-quarter slice at tt. The mixers' wider clock inputs also load the tree leaves, which
-   that figure leaves out. Two sizings were run through ``tx_phases`` with ``signoff sim ... --schematic`` on
-   a copy with only the slice changed.
+   that figure leaves out. The kept slice and two sizings were run through ``tx_phases`` at ss_hot and ss_cold
+   with ``signoff sim ... --schematic``, the sizings also at tt, each on a copy with only the slice changed.
+   The kept slice's supply at tt comes from the earlier schematic run named in its row.
 
    .. list-table::
       :header-rows: 1
